@@ -1,0 +1,41 @@
+* channel_ecg.sp   one-second synthetic ECG through the electrodes
+.include $ROOT/cells/stride_ota.spice
+.include $ROOT/cells/stride_channel.spice
+
+* gmin 1e-18 S sits six decades below the pseudo-resistor conductance
+.option gmin=1e-18 itl1=2000
+
+* ----------------------------------------------------------------------------
+* supply, reference current, body
+* ----------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Iref  vdd  iref 10n
+Vcm   cm   0    {0.5*vdd}
+
+* ----------------------------------------------------------------------------
+* ECG between the electrodes, inn at the body level
+* ----------------------------------------------------------------------------
+.include $ROOT/tests/cases/ecg_record.inc
+Vbody ecgn cm   0
+Rep   ecgp inp  51k
+Cep   ecgp inp  47n
+Ren   cm   inn  51k
+Cen   cm   inn  47n
+
+Xdut  vdd  0 inp inn iref out ref stride_channel
+CL    out  0    5p
+Cref  ref  0    5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+* a failed operating point must stop the run, never fall back to a transient one
+optran 1 1 1 0 0 0
+op
+tran 0.5m 1 0 0.5m
+
+let vin = v(ecgp) - v(ecgn)
+let vout = v(out) - v(ref)
+wrdata ecg.dat vin vout
+.endc
+.end

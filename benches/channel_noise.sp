@@ -1,0 +1,43 @@
+* channel_noise.sp   input-referred noise of the channel, 1 Hz to 1 kHz
+.include $ROOT/cells/stride_ota.spice
+.include $ROOT/cells/stride_channel.spice
+
+* gmin 1e-18 S sits six decades below the pseudo-resistor conductance
+.option gmin=1e-18 itl1=2000
+
+* ----------------------------------------------------------------------------
+* supply, reference current, body
+* ----------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Iref  vdd  iref 10n
+Vcm   cm   0    {0.5*vdd}
+
+* ----------------------------------------------------------------------------
+* differential source through two electrode impedances
+* ----------------------------------------------------------------------------
+Vsp   sp   cm   dc 0 ac 1
+Vsn   sn   cm   dc 0
+Rep   sp   inp  51k
+Cep   sp   inp  47n
+Ren   sn   inn  51k
+Cen   sn   inn  47n
+
+Xdut  vdd  0 inp inn iref out ref stride_channel
+CL    out  0    5p
+Cref  ref  0    5p
+
+.control
+* a failed operating point must stop the run, never fall back to a transient one
+optran 1 1 1 0 0 0
+set wr_singlescale
+set wr_vecnames
+op
+if v(out) < 0.05
+  echo "channel_noise: output stuck at the low rail"
+  quit 1
+end
+noise v(out,ref) Vsp dec 20 1 1k 1
+setplot noise1
+display
+.endc
+.end

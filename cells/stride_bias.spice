@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* stride_bias.spice   cascoded mirror of the 10 nA reference
+* ----------------------------------------------------------------------------
+* The reference current enters iref. The unit pmos finger (2u/2u at 10 nA)
+* is repeated by every tail and load, so pb ratios are finger counts. Single
+* sg13_lv fingers wider than about 40 um simulate far too little current.
+*
+* The nmos side is a stacked-diode cascode, because a 20 um long sg13_lv_nmos
+* in weak inversion still gains 20% from 0.17 V to 0.73 V of Vds. Nothing
+* here is self-biased, and every branch starts from iref.
+
+.subckt stride_bias vdd vss iref pb pc nc isnk isrc
+
+* reference stack, cascode diode over the mirror diode
+XMr1  iref iref r1   vss sg13_lv_nmos w=1u   l=20u   ; cascode gate at iref
+XMr0  r1   r1   vss  vss sg13_lv_nmos w=1u   l=20u   ; mirror diode, 10 nA
+
+* 10 nA into the pmos unit diode
+XMn1  n1   r1   vss  vss sg13_lv_nmos w=1u   l=20u
+XMn1c pb   iref n1   vss sg13_lv_nmos w=1u   l=20u
+
+* 10 nA into the pmos cascode diode
+XMn2  n2   r1   vss  vss sg13_lv_nmos w=1u   l=20u
+XMn2c pc   iref n2   vss sg13_lv_nmos w=1u   l=20u
+
+* replica sink, about 1 nA
+XMn3  n3   r1   vss  vss sg13_lv_nmos w=1u   l=200u  ; about 1 nA
+XMn3c isnk iref n3   vss sg13_lv_nmos w=1u   l=20u
+
+* pmos unit diode
+XMp0  pb   pb   vdd  vdd sg13_lv_pmos w=2u   l=2u    ; unit finger, 10 nA
+
+* pmos cascode bias, low-density diode
+XMp1  pc   pc   vdd  vdd sg13_lv_pmos w=0.15u l=30u  ; about 0.15 V below the load's Vsg
+
+* nmos cascode bias, x and a sit one mirror Vgs above ground
+XMp2  nc   pb   vdd  vdd sg13_lv_pmos w=2u   l=2u    ; 10 nA
+XMn4  nc   nc   n4   vss sg13_lv_nmos w=1u   l=4u    ; replica of the common-gate device
+XMn5  n4   n4   vss  vss sg13_lv_nmos w=1u   l=100u  ; mirror replica, a little below its density
+
+* replica source, about 1 nA
+XMp3  isrc pb   vdd  vdd sg13_lv_pmos w=2u   l=20u
+
+.ends stride_bias

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* stride_ota_out.spice   common-source second stage
+* ----------------------------------------------------------------------------
+* M6 is short so that its threshold holds o1 at or above 0.3 V at ff_hot,
+* where the sink and the common-gate device of the first stage need 4 UT each.
+
+.subckt stride_ota_out vdd vss o1 pb pc out
+
+XM6   out o1  vss vss sg13_lv_nmos w=0.15u l=3u    ; 460 nA, Vgs above 0.3 V at ff_hot
+XM7   s7  pb  vdd vdd sg13_lv_pmos w=92u  l=2u ng=46 ; 46 fingers of the 10 nA device
+XM8   out pc  s7  vdd sg13_lv_pmos w=20u  l=0.5u ng=4 ; load cascode
+
+* estimated wire loads
+Cw_out out vss 20f
+Cw_s7  s7  vss 10f
+
+.ends stride_ota_out
