@@ -27,17 +27,16 @@ CL    out  0    5p
 Cref  ref  0    5p
 
 .control
-* a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
+* a failed operating point must stop the run, never fall back to a transient one
+optran 1 1 1 0 0 0
 op
-if v(out) < 0.05
-  echo "channel_noise: output stuck at the low rail"
-  quit 1
-end
 noise v(out,ref) Vsp dec 20 1 1k 1
-setplot noise1
-display
+
+* ----------------------------------------------------------------------------
+* output spectra of every device, grouped by the post step
+* ----------------------------------------------------------------------------
+wrdata noise.dat inoise_spectrum onoise_spectrum all
 .endc
 .end

@@ -1,0 +1,83 @@
+* channel_step.sp   300 mV electrode steps, dead time and tail margin
+.include $ROOT/cells/stride_ota.spice
+.include $ROOT/cells/stride_channel.spice
+
+* gmin 1e-18 S sits six decades below the pseudo-resistor conductance
+.option gmin=1e-18 itl1=2000
+
+* ----------------------------------------------------------------------------
+* supply, reference current, body
+* ----------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Iref  vdd  iref 10n
+Vcm   cm   0    {0.5*vdd}
+
+* ----------------------------------------------------------------------------
+* electrode offset steps, 1 ms edges at 10 ms
+* ----------------------------------------------------------------------------
+.param step_p=0 step_n=0
+Vsp   sp   cm   pwl(0 0 10m 0 11m {step_p})
+Vsn   sn   cm   pwl(0 0 10m 0 11m {step_n})
+Rep   sp   inp  51k
+Cep   sp   inp  47n
+Ren   sn   inn  51k
+Cen   sn   inn  47n
+
+Xdut  vdd  0 inp inn iref out ref stride_channel
+CL    out  0    5p
+Cref  ref  0    5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+* a failed operating point must stop the run, never fall back to a transient one
+optran 1 1 1 0 0 0
+op
+set window = 0.2
+
+* ----------------------------------------------------------------------------
+* tail saturation voltages at the quiescent point
+* ----------------------------------------------------------------------------
+let sat_ta = abs(@n.xdut.xota.xin.xmta.nsg13_lv_pmos[vdss])
+let sat_tb = abs(@n.xdut.xota.xin.xmtb.nsg13_lv_pmos[vdss])
+let sat_tc = abs(@n.xdut.xota.xin.xmtc.nsg13_lv_pmos[vdss])
+setplot const
+let sats = vector(3)
+let sats[0] = op1.sat_ta
+let sats[1] = op1.sat_tb
+let sats[2] = op1.sat_tc
+
+* ----------------------------------------------------------------------------
+* one record a case, each from the quiescent point
+* ----------------------------------------------------------------------------
+let amp_p = vector(6) * 0
+let amp_n = vector(6) * 0
+let amp_p[0] = 0.3
+let amp_p[1] = -0.3
+let amp_n[2] = 0.3
+let amp_n[3] = -0.3
+let amp_p[4] = 0.3
+let amp_n[4] = 0.3
+let amp_p[5] = -0.3
+let amp_n[5] = -0.3
+let k = 0
+foreach case inp_up inp_down inn_up inn_down both_up both_down
+  let ap = const.amp_p[const.k]
+  let an = const.amp_n[const.k]
+  alterparam step_p = $&ap
+  alterparam step_n = $&an
+  reset
+  tran 100u $window 0 2m
+  let vout = v(out) - v(ref)
+  let m_ta = v(vdd) - v(xdut.xota.xin.ta) - const.sats[0]
+  let m_tb = v(vdd) - v(xdut.xota.xin.tb) - const.sats[1]
+  let m_tc = v(vdd) - v(xdut.xota.xin.tc) - const.sats[2]
+  let margin = m_ta
+  let margin = (m_tb lt margin) * m_tb + (m_tb ge margin) * margin
+  let margin = (m_tc lt margin) * m_tc + (m_tc ge margin) * margin
+  wrdata step_{$case}.dat vout margin
+  let const.k = const.k + 1
+  setplot const
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* stride_fb.spice   input capacitor, feedback capacitor and pseudo-resistor
+* ----------------------------------------------------------------------------
+
+.subckt stride_fb in g f vdd vss bp bn
+
+* --- Capacitors -------------------------------------------------------------
+* Top plates face g, so the bottom-plate parasitics land on in and f.
+XCin1  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter, MIM.g caps a plate at 5625 um2
+XCin2  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter
+XCin3  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter
+XCin4  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter, 15.03 pF in all
+XCf    g   f    cap_cmim  w=14.09e-6  l=14.09e-6   ; Cf 300 fF, Cin/Cf = 50.1
+
+* --- Pseudo-resistor --------------------------------------------------------
+* Both devices are thick-oxide, because the 2.2 nm lv oxide tunnels tens of
+* fA into g at ff_hot and 1 Tohm turns that into tens of mV. Both bodies sit
+* on f, which rests at ref, so the junctions on g carry no bias at the
+* quiescent point. A body on a rail leaks about 1 fA (nfet on vss) to 7 fA
+* (pfet on vdd) into g at ff_hot. With the body on f, an output swing raises
+* the current only through the gate, exp(dV/nUT) rather than exp(dV/UT).
+XMn    g   bn   f   f     sg13_hv_nmos  w=0.6u  l=4u    ; pulls g up after a negative step
+XMp    g   bp   f   f     sg13_hv_pmos  w=0.3u  l=10u   ; pulls g down after a positive step
+XIso   f   vdd  vss       isolbox       w=6u    l=8u    ; isolated p-well of Mn, ring on vdd
+
+* --- Layout parasitic estimates ---------------------------------------------
+* Remove when the extracted netlist is used. Metal5 plates with 0.6 um margin
+* at 11.6 aF/um2, the series stack of the specification's area capacitances.
+Cpar_in  in  vss  122f    ; Cin bottom plates, 4 x 51.2 x 51.2 um
+Cpar_f   f   vss  2.7f    ; Cf bottom plate, 15.3 x 15.3 um
+Cpar_g   g   vss  20f     ; wire load at g
+
+.ends stride_fb
