@@ -2,8 +2,9 @@
 .include $ROOT/cells/stride_ota.spice
 .include $ROOT/cells/stride_channel.spice
 
-* gmin 1e-18 S sits six decades below the pseudo-resistor conductance
-.option gmin=1e-18 itl1=2000
+* gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
+* vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes
+.option gmin=1e-18 vntol=1e-9 itl1=2000
 
 * ----------------------------------------------------------------------------
 * supply, reference current, body

@@ -23,9 +23,14 @@ XMn1c pb   iref n1   vss sg13_lv_nmos w=1u   l=20u
 XMn2  n2   r1   vss  vss sg13_lv_nmos w=1u   l=20u
 XMn2c pc   iref n2   vss sg13_lv_nmos w=1u   l=20u
 
-* replica sink, about 1 nA
-XMn3  n3   r1   vss  vss sg13_lv_nmos w=1u   l=200u  ; about 1 nA
-XMn3c isnk iref n3   vss sg13_lv_nmos w=1u   l=20u
+* 1 nA for the replica, one finger of a ten-finger diode
+XMn3  n3   r1   vss  vss sg13_lv_nmos w=1u   l=20u   ; 10 nA into the pmos decade diode
+XMn3c pd   iref n3   vss sg13_lv_nmos w=1u   l=20u
+XMpd  pd   pd   vdd  vdd sg13_lv_pmos w=20u  l=10u ng=10 ; pmos decade diode
+XMp3  isrc pd   vdd  vdd sg13_lv_pmos w=2u   l=10u   ; 1 nA source
+XMp4  nd   pb   vdd  vdd sg13_lv_pmos w=2u   l=2u    ; 10 nA into the nmos decade diode
+XMnd  nd   nd   vss  vss sg13_lv_nmos w=10u  l=20u ng=10 ; nmos decade diode
+XMn6  isnk nd   vss  vss sg13_lv_nmos w=1u   l=20u   ; 1 nA sink
 
 * pmos unit diode
 XMp0  pb   pb   vdd  vdd sg13_lv_pmos w=2u   l=2u    ; unit finger, 10 nA
@@ -37,8 +42,5 @@ XMp1  pc   pc   vdd  vdd sg13_lv_pmos w=0.15u l=30u  ; about 0.15 V below the lo
 XMp2  nc   pb   vdd  vdd sg13_lv_pmos w=2u   l=2u    ; 10 nA
 XMn4  nc   nc   n4   vss sg13_lv_nmos w=1u   l=4u    ; replica of the common-gate device
 XMn5  n4   n4   vss  vss sg13_lv_nmos w=1u   l=100u  ; mirror replica, a little below its density
-
-* replica source, about 1 nA
-XMp3  isrc pb   vdd  vdd sg13_lv_pmos w=2u   l=20u
 
 .ends stride_bias

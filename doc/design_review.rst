@@ -1,0 +1,92 @@
+.. ===========================================================================
+.. design_review.rst   review findings of the Stride plan
+.. ===========================================================================
+
+===========================
+Stride design review record
+===========================
+
+1 Findings
+==========
+
+The plan of the channel was reviewed before any design work by readers who
+worked concrete cases through it, and the plan was fixed where they showed a
+fault. A second reading of the plan found one more case (S1). The table below
+keeps each finding, its severity, the fix, and the test or run that covers it.
+Figures quoted here are from the schematic at the named corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - o1, the gate-source voltage of the second-stage nmos, falls by over
+       0.1 V from ss_cold to ff_hot and left the sink and the common-gate
+       device in triode at ff_hot.
+     - high
+     - M6 is a narrow long nmos (0.15/3 um) in strong inversion, holding o1
+       near 0.35 V at ff_hot. The mirror's diode side is a plain diode, with
+       x held at the diode's Vgs by a replica stack, because a second
+       cascode needs a threshold of two saturation voltages.
+     - row headroom (channel_op.sat_margin_mv) at every corner, row gain at
+       every corner
+   * - R2
+     - The non-dominant poles of the indirect return form a complex pair
+       that took the phase margin near 31 degrees at 10 pF.
+     - high
+     - Pair ratio, Cc and gm6 set so that the Tian loop gain of the follower
+       keeps its margin at 10 pF.
+     - rows ota_phase_margin and ota_phase_margin_mismatch at 10 pF
+   * - R3
+     - A cascoded tail has no room at ss_cold.
+     - high
+     - Single long tails (40/2 um, 20 fingers), reference at 0.38 VDD.
+     - row headroom at ss_cold
+   * - R4
+     - A 300 mV electrode step starves the tails until the pseudo-resistor
+       discharges the input, and no bench saw it.
+     - high
+     - channel_step applies the step on each electrode and on both, in both
+       signs, and prints the dead time and the least tail margin.
+     - bench channel_step (see S1)
+   * - R5
+     - The high-pass floor ignored the bcs capacitor.
+     - high
+     - Cf 300 fF, Cin 15 pF, Rpr of at least 500 Gohm at ff_hot.
+     - row highpass at ff_hot
+   * - R6
+     - Pseudo-resistor noise was under-budgeted by 2.5 times.
+     - medium
+     - Cin 15 pF and Rpr of at least 500 Gohm at ff_hot. channel_noise prints
+       the pseudo-resistor term as its own figure.
+     - row noise at ff_hot, figure channel_noise.feedback_uvrms
+   * - R7
+     - The mirror's output device always feeds the signal into x, so a
+       right-half-plane zero through Cc is always present.
+     - medium
+     - Direct share a = 0.56, above the floor of 0.3.
+     - rows ota_phase_margin and model_agreement (the model is not built)
+   * - R8
+     - Pairs landing on x with the opposite sign would lower the signal
+       transconductance while the noise stays.
+     - medium
+     - Every pair lands with the sign of the direct path (inp devices on o1
+       or x, inn devices on the mirror's diode).
+     - row noise; the pair-ratio sweep of the compensation report is not
+       built
+   * - R9
+     - A linear model of the pseudo-resistor cannot show step recovery.
+     - medium
+     - The model is not built. Its pseudo-resistor law will be fitted from a
+       DC sweep of stride_fb.
+     - pending, model and model_fit
+   * - R10
+     - The locked corners missed the lowest bandwidth corner.
+     - low
+     - Corner ss_hot (ss, 0.9 V, 70 C, wcs passives) is locked.
+     - rows bandwidth and bandwidth_stretch at ss_hot
