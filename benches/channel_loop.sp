@@ -5,7 +5,7 @@
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
 * vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes
-.option gmin=1e-18 vntol=1e-9 itl1=2000
+.option gmin=1e-18 vntol=1e-9 itl1=20000
 
 * ----------------------------------------------------------------------------
 * supply, reference current, electrodes at the body level
@@ -27,6 +27,9 @@ Xref  vdd  0 ref                     stride_ref
 Xfbn  inn  gn fb vdd 0 bp bn         stride_fb
 Xfbp  inp  gp ref vdd 0 bp bn        stride_fb
 Xota  vdd  0 gp gn pb pc nc out      stride_ota
+
+* start Newton near the leakage-raised input level
+.nodeset v(gp)={0.42*vdd} v(gn)={0.42*vdd} v(out)={0.38*vdd}
 Vprb  out  fb   dc 0 ac 1
 Iprb  0    out  dc 0 ac 0
 CL    out  0    {cload}

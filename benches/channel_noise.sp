@@ -4,7 +4,7 @@
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
 * vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes
-.option gmin=1e-18 vntol=1e-9 itl1=2000
+.option gmin=1e-18 vntol=1e-9 itl1=20000
 
 * ----------------------------------------------------------------------------
 * supply, reference current, body
@@ -23,6 +23,8 @@ Cep   sp   inp  47n
 Ren   sn   inn  51k
 Cen   sn   inn  47n
 
+* start Newton near the leakage-raised input level
+.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.38*vdd}
 Xdut  vdd  0 inp inn iref out ref stride_channel
 CL    out  0    5p
 Cref  ref  0    5p
@@ -36,8 +38,11 @@ op
 noise v(out,ref) Vsp dec 20 1 1k 1
 
 * ----------------------------------------------------------------------------
-* output spectra of every device, grouped by the post step
+* output spectra of the main devices, grouped by the post step
 * ----------------------------------------------------------------------------
-wrdata noise.dat inoise_spectrum onoise_spectrum all
+* The total holds every device. Only the OTA, the bias devices that reach
+* it, the pseudo-resistors, the divider and the electrodes are listed.
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum onoise_n.xdut.xota.xin.xma1.nsg13_lv_pmos onoise_n.xdut.xota.xin.xma2.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmb1.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmb2.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmb3.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmc1.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmc2.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmc3.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmta.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmtb.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmtc.nsg13_lv_pmos onoise_n.xdut.xota.xin.xm3.nsg13_lv_nmos onoise_n.xdut.xota.xin.xm4.nsg13_lv_nmos onoise_n.xdut.xota.xin.xmx.nsg13_lv_nmos onoise_n.xdut.xota.xin.xmcg.nsg13_lv_nmos onoise_n.xdut.xota.xout.xm6.nsg13_lv_nmos onoise_n.xdut.xota.xout.xm7.nsg13_lv_pmos onoise_n.xdut.xota.xout.xm8.nsg13_lv_pmos onoise_n.xdut.xbias.xmr0.nsg13_lv_nmos onoise_n.xdut.xbias.xmr1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1c.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2c.nsg13_lv_nmos onoise_n.xdut.xbias.xmp0.nsg13_lv_pmos onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos onoise_n.xdut.xbias.xmp2.nsg13_lv_pmos onoise_n.xdut.xbias.xmn4.nsg13_lv_nmos onoise_n.xdut.xbias.xmn5.nsg13_lv_nmos onoise_n.xdut.xfbn.xmn.nsg13_hv_nmos onoise_n.xdut.xfbn.xmp.nsg13_hv_pmos onoise_n.xdut.xfbp.xmn.nsg13_hv_nmos onoise_n.xdut.xfbp.xmp.nsg13_hv_pmos onoise_n.xdut.xref.xrtop.nr1 onoise_n.xdut.xref.xrbot.nr1 onoise_rep onoise_ren
 .endc
 .end

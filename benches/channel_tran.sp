@@ -4,7 +4,7 @@
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
 * vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes
-.option gmin=1e-18 vntol=1e-9 itl1=2000
+.option gmin=1e-18 vntol=1e-9 itl1=20000
 
 * ----------------------------------------------------------------------------
 * supply, reference current, body
@@ -23,6 +23,8 @@ Cep   sp   inp  47n
 Ren   sn   inn  51k
 Cen   sn   inn  47n
 
+* start Newton near the leakage-raised input level
+.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.38*vdd}
 Xdut  vdd  0 inp inn iref out ref stride_channel
 CL    out  0    5p
 Cref  ref  0    5p

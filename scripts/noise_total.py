@@ -95,6 +95,8 @@ def main():
                         metavar=("LOW", "HIGH"), help="band in Hz (default 1 1000)")
     parser.add_argument("--group", action="append", default=[], metavar="NAME=REGEX",
                         help="sum the contributors whose names match REGEX into NAME (repeatable)")
+    parser.add_argument("--drop", metavar="REGEX",
+                        help="leave out the contributor columns whose names match REGEX")
     parser.add_argument("--gain-from-inoise", action="store_true",
                         help="second column is inoise_spectrum, gain is onoise over inoise")
     args = parser.parse_args()
@@ -132,6 +134,16 @@ def main():
 
     # Figures and the columns summed into each
     contributors = names[3:]
+    if args.drop:
+        try:
+            dropped = re.compile(args.drop)
+        except re.error as error:
+            fail(f"--drop pattern {args.drop!r} is not a regular expression: {error}")
+        kept = [column for column, name in enumerate(contributors, 3) if not dropped.search(name)]
+        if len(kept) == len(contributors):
+            fail(f"--drop {args.drop!r} matches no contributor column of {path}")
+        data = np.hstack([data[:, :3], data[:, kept]])
+        contributors = [names[column] for column in kept]
     results = [("vn", [2])]
     if groups:
         members = assign(path, contributors, groups)

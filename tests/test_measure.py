@@ -429,6 +429,27 @@ def test_noise_group_first_match_wins(tmp_path):
     assert result["ota_uvrms"] == pytest.approx(white_uv(10e-9), rel=0.002)
 
 
+def test_noise_drop_leaves_out_columns(tmp_path):
+    grouping_case(tmp_path)
+    result = figures(run("noise_total.py", "noise.dat", "--drop", "xref|xfb",
+                         "--group", r"input=xota\.xin\.", run_dir=tmp_path))
+    assert set(result) == {"vn_uvrms", "input_uvrms", "other_uvrms"}
+    assert result["input_uvrms"] == pytest.approx(white_uv(50e-9), rel=0.002)
+    assert result["other_uvrms"] == pytest.approx(white_uv(10e-9), rel=0.002)
+
+
+@pytest.mark.parametrize("pattern, reason", [
+    ("nothing_matches_this", "matches no contributor column"),
+    ("xref(", "is not a regular expression"),
+])
+def test_noise_bad_drop(tmp_path, pattern, reason):
+    grouping_case(tmp_path)
+    result = run("noise_total.py", "noise.dat", "--drop", pattern, run_dir=tmp_path)
+    assert result.returncode != 0
+    assert reason in result.stderr
+    assert "=" not in result.stdout
+
+
 @pytest.mark.parametrize("groups, reason", [
     (["input=xin", "bias=xbias"], "bias matches no contributor"),
     (["ota=xota", "pair=xin"], "pair matches only columns that an earlier group"),
