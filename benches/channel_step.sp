@@ -36,7 +36,6 @@ set wr_vecnames
 * a failed operating point must stop the run, never fall back to a transient one
 optran 1 1 1 0 0 0
 op
-set window = 0.2
 
 * ----------------------------------------------------------------------------
 * tail saturation voltages at the quiescent point
@@ -51,36 +50,16 @@ let sats[1] = op1.sat_tb
 let sats[2] = op1.sat_tc
 
 * ----------------------------------------------------------------------------
-* one record a case, each from the quiescent point
+* step record from the quiescent point
 * ----------------------------------------------------------------------------
-let amp_p = vector(6) * 0
-let amp_n = vector(6) * 0
-let amp_p[0] = 0.3
-let amp_p[1] = -0.3
-let amp_n[2] = 0.3
-let amp_n[3] = -0.3
-let amp_p[4] = 0.3
-let amp_n[4] = 0.3
-let amp_p[5] = -0.3
-let amp_n[5] = -0.3
-let k = 0
-foreach case inp_up inp_down inn_up inn_down both_up both_down
-  let ap = const.amp_p[const.k]
-  let an = const.amp_n[const.k]
-  alterparam step_p = $&ap
-  alterparam step_n = $&an
-  reset
-  tran 100u $window 0 2m
-  let vout = v(out) - v(ref)
-  let m_ta = v(vdd) - v(xdut.xota.xin.ta) - const.sats[0]
-  let m_tb = v(vdd) - v(xdut.xota.xin.tb) - const.sats[1]
-  let m_tc = v(vdd) - v(xdut.xota.xin.tc) - const.sats[2]
-  let margin = m_ta
-  let margin = (m_tb lt margin) * m_tb + (m_tb ge margin) * margin
-  let margin = (m_tc lt margin) * m_tc + (m_tc ge margin) * margin
-  wrdata step_{$case}.dat vout margin
-  let const.k = const.k + 1
-  setplot const
-end
+tran 1m 120 0 20m
+let vout = v(out) - v(ref)
+let m_ta = v(vdd) - v(xdut.xota.xin.ta) - const.sats[0]
+let m_tb = v(vdd) - v(xdut.xota.xin.tb) - const.sats[1]
+let m_tc = v(vdd) - v(xdut.xota.xin.tc) - const.sats[2]
+let margin = m_ta
+let margin = (m_tb lt margin) * m_tb + (m_tb ge margin) * margin
+let margin = (m_tc lt margin) * m_tc + (m_tc ge margin) * margin
+wrdata step.dat vout margin
 .endc
 .end
