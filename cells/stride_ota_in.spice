@@ -28,18 +28,18 @@ XMtb  tb  pb vdd vdd sg13_lv_pmos w=20u   l=2u ng=10 ; 100 nA
 XMtc  tc  pb vdd vdd sg13_lv_pmos w=20u   l=2u ng=10 ; 100 nA
 
 * pair A, balanced, 50 nA a side
-XMa1  t1  inn ta ta  sg13_lv_pmos w=0.45u l=0.3u    ; 1.5 units
+XMa1  t1  inn ta ta  sg13_lv_pmos w=0.45u l=0.3u    ; 1.5 units, same density as B and C
 XMa2  o1  inp ta ta  sg13_lv_pmos w=0.45u l=0.3u    ; 1.5 units, direct
 
 * pair B, 2:1, inp half small
-XMb1  t1  inn tb tb  sg13_lv_pmos w=0.3u  l=0.3u    ; 67 nA, unit 1 of 2
-XMb2  t1  inn tb tb  sg13_lv_pmos w=0.3u  l=0.3u    ; unit 2 of 2
+XMb1  t1  inn tb tb  sg13_lv_pmos w=0.3u  l=0.3u    ; 67 nA over two units
+XMb2  t1  inn tb tb  sg13_lv_pmos w=0.3u  l=0.3u    ; own instance, own mismatch
 XMb3  o1  inp tb tb  sg13_lv_pmos w=0.3u  l=0.3u    ; 33 nA, direct
 
 * pair C, 1:2, inp half large
 XMc1  t1  inn tc tc  sg13_lv_pmos w=0.3u  l=0.3u    ; 33 nA
-XMc2  x   inp tc tc  sg13_lv_pmos w=0.3u  l=0.3u    ; 67 nA, indirect, unit 1
-XMc3  x   inp tc tc  sg13_lv_pmos w=0.3u  l=0.3u    ; unit 2
+XMc2  x   inp tc tc  sg13_lv_pmos w=0.3u  l=0.3u    ; 67 nA over two units, indirect
+XMc3  x   inp tc tc  sg13_lv_pmos w=0.3u  l=0.3u    ; own instance, own mismatch
 
 * mirror, 150 nA a side, output cascoded by the common-gate device
 XMx   t1  t1  d1  vss sg13_lv_nmos w=4u   l=1u      ; level shift, inn drains near o1

@@ -90,3 +90,16 @@ Figures quoted here are from the schematic at the named corner.
      - low
      - Corner ss_hot (ss, 0.9 V, 70 C, wcs passives) is locked.
      - rows bandwidth and bandwidth_stretch at ss_hot
+   * - S1
+     - With a plain subthreshold pfet the pseudo-resistor has no upper bound.
+       It is 30 times its ff_hot value at tt and more at ss_cold, where a
+       300 mV step on inp starves a tail that has 0.09 V to spare until the
+       19.3 pF input node discharges through it, several minutes.
+     - high
+     - The pseudo-resistor is bias-controlled by replicas on ref, which hold
+       it within a small factor of its ff_hot value at every corner, and its
+       two devices conduct exponentially more for a large excursion of
+       either sign.
+     - row step_dead_time of the configuration stride_step (at most 10 s at
+       every corner and every step case), rows rpr_max and rpr_min of the
+       same configuration (bench fb_rpr)
