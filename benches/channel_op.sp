@@ -53,7 +53,18 @@ let m_cg  = abs(@n.xdut.xota.xin.xmcg.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xin
 let m_m6  = abs(@n.xdut.xota.xout.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xout.xm6.nsg13_lv_nmos[vdss])
 let m_m7  = abs(@n.xdut.xota.xout.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xout.xm7.nsg13_lv_pmos[vdss])
 let m_m8  = abs(@n.xdut.xota.xout.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xout.xm8.nsg13_lv_pmos[vdss])
-compose margins values $&m_ta $&m_tb $&m_tc $&m_m3 $&m_m4 $&m_cg $&m_m6 $&m_m7 $&m_m8
+* the margins go into the vector one by one, because compose read a
+* negative $& value wrongly and the least margin skipped it
+let margins = vector(9)
+let margins[0] = m_ta
+let margins[1] = m_tb
+let margins[2] = m_tc
+let margins[3] = m_m3
+let margins[4] = m_m4
+let margins[5] = m_cg
+let margins[6] = m_m6
+let margins[7] = m_m7
+let margins[8] = m_m8
 let sat_margin_mv = 1000 * vecmin(margins)
 print sat_margin_mv
 let tail_mv = 1000 * m_ta

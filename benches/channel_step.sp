@@ -14,11 +14,11 @@ Iref  vdd  iref 10n
 Vcm   cm   0    {0.5*vdd}
 
 * ----------------------------------------------------------------------------
-* electrode offset steps, 1 ms edges at 10 ms
+* electrode offset steps, 1 ms edges from 0.1 ms
 * ----------------------------------------------------------------------------
 .param step_p=0 step_n=0
-Vsp   sp   cm   pwl(0 0 10m 0 11m {step_p})
-Vsn   sn   cm   pwl(0 0 10m 0 11m {step_n})
+Vsp   sp   cm   pwl(0 0 0.1m 0 1.1m {step_p})
+Vsn   sn   cm   pwl(0 0 0.1m 0 1.1m {step_n})
 Rep   sp   inp  51k
 Cep   sp   inp  47n
 Ren   sn   inn  51k

@@ -43,8 +43,8 @@ XMc3  x   inp tc tc  sg13_lv_pmos w=0.3u  l=0.3u    ; own instance, own mismatch
 
 * mirror, 150 nA a side, output cascoded by the common-gate device
 XMx   t1  t1  d1  vss sg13_lv_nmos w=4u   l=1u      ; level shift, inn drains near o1
-XM3   d1  d1  vss vss sg13_lv_nmos w=4u   l=8u      ; weak inversion, plain diode
-XM4   x   d1  vss vss sg13_lv_nmos w=4u   l=8u      ; output device drains into x
+XM3   d1  d1  vss vss sg13_lv_nmos w=2u   l=8u      ; plain diode, narrow so Vgs clears Vdsat at ff_hot
+XM4   x   d1  vss vss sg13_lv_nmos w=2u   l=8u      ; output device drains into x
 XMcg  o1  nc  x   vss sg13_lv_nmos w=4u   l=1u      ; common-gate device, gmc
 
 * estimated wire loads

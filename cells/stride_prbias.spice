@@ -19,12 +19,13 @@ XPa4   pa3   dp    vdd   vdd   sg13_hv_pmos  w=2u    l=8u   ad=0.36p pd=4.36u as
 
 * --- nfet loop --------------------------------------------------------------
 * An and Bn share a gate and the substrate, so ref - isnk = UT ln 584 at every
-* corner. Rn shares gate and body with the pseudo-resistor nfet, so each Rn
-* finger on isnk carries 584 times the pseudo-resistor's current on ref.
+* corner. Rn shares gate and substrate with the pseudo-resistor nfet. In weak
+* inversion a current with the body on the substrate goes as exp(-Vs/UT) for
+* a given gate, so each Rn finger on isnk carries 584 times the
+* pseudo-resistor's current on ref, whatever the body effect.
 XAn    cn    cn    ref   vss   sg13_hv_nmos  w=16u   l=4u   ng=4    ; density reference on ref
 XBn    vdd   cn    isnk  vss   sg13_hv_nmos  w=4u    l=4u           ; takes 0.97 nA of isnk
-XRn    bn    bn    isnk  ref   sg13_hv_nmos  w=2.4u  l=4u   ng=4    ; four pseudo-resistor nfets, body on ref
-XIsn   ref   vdd   vss         isolbox       w=12u   l=50u          ; isolated p-well of Rn and Nc
+XRn    bn    bn    isnk  vss   sg13_hv_nmos  w=2.4u  l=4u   ng=4    ; four pseudo-resistor nfets
 
 * --- pfet loop --------------------------------------------------------------
 * Q1 shares the gate of An at 1/22 of its density, so sp - ref = UT ln 22.
@@ -32,7 +33,7 @@ XIsn   ref   vdd   vss         isolbox       w=12u   l=50u          ; isolated p
 * on sp carries 22 times the pseudo-resistor's current on ref.
 XQ1    vdd   cn    sp    vss   sg13_hv_nmos  w=24u   l=4u   ng=6    ; follower carrying Rp current
 XRp    bp    bp    sp    ref   sg13_hv_pmos  w=0.6u  l=10u  ng=2    ; two pseudo-resistor pfets, body on ref
-XNc    dc    bn    ref   ref   sg13_hv_nmos  w=24u   l=4u   ng=40   ; 40 pseudo-resistor nfets, 0.46 pA
+XNc    dc    bn    ref   vss   sg13_hv_nmos  w=24u   l=4u   ng=40   ; 40 pseudo-resistor nfets, 0.46 pA
 XDc    dc    dc    vdd   vdd   sg13_hv_pmos  w=0.5u  l=10u          ; Nc current as a source
 XMc    en    dc    vdd   vdd   sg13_hv_pmos  w=0.5u  l=10u          ; copy into De
 XDe    en    en    vss   vss   sg13_hv_nmos  w=0.5u  l=10u          ; Nc current as a sink
@@ -44,5 +45,15 @@ XMe    bp    en    vss   vss   sg13_hv_nmos  w=0.5u  l=10u          ; sink under
 * oxide does no harm.
 XPb    rb    rb    ref   ref   sg13_lv_pmos  w=1u    l=1u           ; low threshold keeps rb above 0.2 V at ss_cold
 XMb    rb    en    vss   vss   sg13_hv_nmos  w=7u    l=10u  ng=14   ; 14 times De
+
+* --- Gate hold --------------------------------------------------------------
+* bp and bn carry pA and see the gate charge of every pseudo-resistor. A
+* 230 mV step at g moved an undecoupled bp by 140 mV for seconds, and with it
+* both pseudo-resistors. Tied to ref, the gate-source voltages hold. The
+* top plate, with the kit's 55 mohm series resistor, faces ref: on a pA node
+* that resistor swamps the node's own conductance in double precision, and
+* the operating point failed in a third of the ss_hot mismatch samples.
+XCbp   ref   bp    cap_cmim  w=25.8e-6  l=25.8e-6   ; 1 pF, bp holds through a 300 mV electrode step
+XCbn   ref   bn    cap_cmim  w=25.8e-6  l=25.8e-6   ; 1 pF, the same for bn
 
 .ends stride_prbias

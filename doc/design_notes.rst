@@ -84,3 +84,74 @@ ss_cold, and with the inputs 50 mV above the reference from leakage, the
 tails sat 18 mV inside triode at ss_cold and 30 mV at ss_hot. The tails now
 carry 100 nA, which lowers Vsg by about 30 mV, and the bandwidth
 (2.4 to 3.0 kHz over the corners) still clears the 2 kHz stretch row.
+
+9 Thin-oxide pseudo-resistor
+============================
+
+A first feedback network on sg13_lv devices tunnelled tens of fA into g at
+ff_hot through the gates of its pseudo-resistor, and 1 Tohm turned that into
+tens of mV at the output. A second try, the present replica bias moved
+device for device onto sg13_lv with the nfet bodies on the substrate, gave
+0.18 Gohm at tt (fb_rpr, schematic) and no operating point at ff_hot or
+ss_hot. A long sg13_lv_pmos carries about 0.75 pA at zero Vsg, so 1 Tohm
+needs its gate about 0.1 V above its source. A diode-connected replica
+cannot sit there, and the UT ln 22 and UT ln 584 shifts of the replica loops
+are far too small to make up the difference. The pseudo-resistors and their
+bias stay on sg13_hv devices, which departs from the specification's
+sg13_lv devices; the row stands on the pending list.
+
+10 Isolated p-wells and aborted step runs
+=========================================
+
+With the pseudo-resistor nfets in isolated p-wells (isolbox) tied to f and
+ref, 10 of the 18 channel_step runs stopped with a time step too small at
+the isolbox diodes. The nfets and their replicas now sit on the substrate.
+In weak inversion a current with the body on the substrate goes as
+exp(-Vs/UT) for a given gate, so the replica ratios hold whatever the body
+effect: fb_rpr reads 942 to 1149 Gohm over the four corners against 854
+to 1165 Gohm with the wells (schematic, hand-run fb_rpr decks with a 60 s
+step window).
+
+11 Undecoupled pseudo-resistor gates
+====================================
+
+The runs still stopped after the step, now at the reference input. A
+hand-run step deck at tt showed bp rising from 0.26 V to 0.40 V while the
+input node rose by 0.23 V. bp carries pA, so the gate charge of the
+pseudo-resistors moved it, and both pseudo-resistors with it, for seconds.
+bp and bn now each carry 1 pF of cap_cmim to ref, and all nine step cases
+run at tt. With the bottom plate on ref, the operating point then failed in
+11 of 30 ss_hot mismatch samples of ota_loop: the kit's cap_cmim puts a
+55 mohm resistor in series with its top plate, and on a pA node that
+conductance swamps the node's own in double precision. The top plates now
+face ref, and all 30 samples converge (signoff sim of ota_loop at ss_hot,
+cload 2p, 30 samples).
+
+12 Hidden negative saturation margin
+====================================
+
+channel_op built its list of margins with compose from $& expansions, which
+read a negative value wrongly, so the least margin skipped it. The mirror
+diode M3 sat 3.5 mV below its saturation voltage at ff_hot while the bench
+printed 45 mV. The bench now fills the vector element by element, and M3
+and M4 are 2 um wide instead of 4 um, which raises the diode's Vgs and gives
+30 mV of margin at ff_hot (schematic, hand-run channel_op deck).
+
+13 Step dead time at ss_cold
+============================
+
+A 300 mV step on inp raises the non-inverting input by 0.23 V, and at
+ss_cold the tails have only 3 to 8 mV of margin at the quiescent point, so
+the channel counts as dead until that input has returned to within a few mV
+of its rest level. Three attempts are recorded, all on the schematic: the
+isolated-well network of note 10 (9.94 s where it ran, with 10 of 18 runs
+aborted); the decoupled gates of note 11 with the bottom plates on the
+gates (10.05 to 10.14 s in hand-run channel_step decks, over the 10 s limit
+of step_dead_time); and the reference moved to 0.36 of the supply, which
+gave 20 mV of tail margin at ss_cold but no operating point at ss_hot and
+was dropped. With the final netlists (2 um mirror, top plates on ref) the
+step run gives 9.59 to 9.61 s for the +300 mV steps on inp at ss_cold, 4%
+inside the limit. One case, +300 mV on inp with -300 mV on inn at ss_cold,
+stops with a time step too small 1.9 ms after the step whatever the
+time-step limit (down to 5 ms), gmin (1e-15 S) or iteration limit (itl4
+100), so the row stays on the pending list.

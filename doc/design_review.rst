@@ -45,7 +45,8 @@ Figures quoted here are from the schematic at the named corner.
    * - R3
      - A cascoded tail has no room at ss_cold.
      - high
-     - Single long tails (40/2 um, 20 fingers), reference at 0.38 VDD.
+     - Single long tails (20/2 um, ten fingers of the bias unit, 100 nA),
+       reference at 0.38 VDD.
      - row headroom at ss_cold
    * - R4
      - A 300 mV electrode step starves the tails until the pseudo-resistor
@@ -100,6 +101,7 @@ Figures quoted here are from the schematic at the named corner.
        it within a small factor of its ff_hot value at every corner, and its
        two devices conduct exponentially more for a large excursion of
        either sign.
-     - row step_dead_time of the configuration stride_step (at most 10 s at
-       every corner and every step case), rows rpr_max and rpr_min of the
-       same configuration (bench fb_rpr)
+     - rows rpr_min (500 Gohm) and rpr_max (2000 Gohm) of stride.toml at
+       every corner (bench fb_rpr); row step_dead_time of the configuration
+       stride_step (at most 10 s for every step case, at tt and ss_cold),
+       which is still open at ss_cold and listed

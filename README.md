@@ -2,7 +2,8 @@
 
 Stride is the front-end channel of a wearable ECG and EMG patch chip. It is a
 capacitively coupled biopotential amplifier on IHP SG13G2, built from
-sg13_lv devices, that gives 34 dB and at least 1 kHz of bandwidth into the
+sg13_lv devices (the pseudo-resistors and their bias are still on sg13_hv
+devices, a listed departure), that gives 34 dB and at least 1 kHz of bandwidth into the
 5 pF sampling capacitor of an ADC, from a 1.0 V supply and under 1.5 uW. Its
 OTA has two stages with hybrid frequency compensation: three unbalanced pfet
 pairs in weak inversion set the share of signal current that returns through
@@ -43,7 +44,42 @@ The blocks and their ports are listed in the following table.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written netlists with
+estimated wire loads, no layout extracted), worst over the corners tt,
+ss_cold, ss_hot and ff_hot unless a corner is named. The run that made each
+figure is named in the last column: "stride run" is `signoff run
+signoff/stride.toml` and "step run" is `signoff run signoff/stride_step.toml`,
+both of 2026-12-25 on the committed netlists.
+
+| Row | Limit | Worst (schematic) | Where | Range | Status | Run |
+|---|---|---|---|---|---|---|
+| gain | 33 to 34.5 dB | 33.94 dB | ss_cold | 33.90 to 33.94 dB | met | stride run, channel_ac |
+| bandwidth | at least 1 kHz | 2397 Hz | ss_hot | 2397 to 2930 Hz | met | stride run, channel_ac |
+| bandwidth_stretch | at least 2 kHz | 2397 Hz | ss_hot | 2397 to 2930 Hz | met (stretch) | stride run, channel_ac |
+| highpass | at most 2 Hz | 1.986 Hz | tt | 0.916 to 1.986 Hz | met, 0.7% to spare | stride run, channel_ac |
+| noise, 1 Hz to 1 kHz | at most 10 uVrms | 166.7 uVrms | ss_hot | 146.0 to 166.7 uVrms | missed, pending | stride run, channel_noise |
+| noise_stretch | at most 5 uVrms | 166.7 uVrms | ss_hot | 146.0 to 166.7 uVrms | missed (stretch) | stride run, channel_noise |
+| ota_phase_margin, 2 to 10 pF | at least 45 deg | 98.4 deg | ff_hot, 10 pF | 98.4 to 108.6 deg | met | stride run, ota_loop |
+| ota_phase_margin_mismatch | at least 45 deg | 95.1 deg | ff_hot, 10 pF, sample 13 | 95.1 to 111.6 deg | met | stride run, ota_loop |
+| loop_phase_margin, 2 to 10 pF | at least 45 deg | 90.5 deg | ff_hot, 10 pF | 90.5 to 90.9 deg | met | stride run, channel_loop |
+| output_level | -100 to 100 mV | -11.9 mV | tt | -11.9 to -3.9 mV | met | stride run, channel_op |
+| output_level_mismatch | -100 to 100 mV | 55.8 mV | ff_hot, sample 17 | -33.6 to 55.8 mV | met | stride run, channel_op |
+| reference_ratio | 0.35 to 0.5 | 0.380 | | 0.380 | met | stride run, channel_op |
+| headroom (saturation margin) | at least 0 mV | 3.2 mV | ss_cold | 3.2 to 98.8 mV | met | stride run, channel_op |
+| power, tt | at most 1.5 uW | 0.920 uW | tt | | met | stride run, channel_tran |
+| function (100 Hz sine) | 33 to 34.5 dB | 33.89 dB | ff_hot | 33.86 to 33.89 dB | met | stride run, channel_tran |
+| function_ecg, tt | 33 to 34.5 dB | 33.19 dB | tt | | met | stride run, channel_ecg |
+| model_agreement | at most 15% | not measured | | | pending, model not built | |
+| rpr_min (own row) | at least 500 Gohm | 941 Gohm | ff_hot | 941 to 1131 Gohm | met | stride run, fb_rpr |
+| rpr_max (own row) | at most 2000 Gohm | 1131 Gohm | ss_hot | 941 to 1131 Gohm | met | stride run, fb_rpr |
+| leakage_offset (own row) | -10 to 10 mV | -0.69 mV | ss_hot | -0.69 to -0.05 mV | met | stride run, fb_rpr |
+| step_dead_time (own row), tt and ss_cold | at most 10 s | 9.61 s | ss_cold, +300 mV on inp | 0 to 9.61 s over 17 runs | pending: the 18th run stops early | step run, channel_step |
+
+Rows not met, and parts of the specification not built yet, stand in
+signoff/pending, which CI prints. The most important are the noise row (the
+input pairs are kept tiny against gate tunnelling), the pseudo-resistors on
+sg13_hv devices where the specification asks for sg13_lv, and the step dead
+time at ss_cold.
 
 ## 3 Use
 
