@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/stride.toml
 
-.PHONY: setup test tt signoff step crossings clean
+.PHONY: setup test tt signoff step clean
 
 # ----------------------------------------------------------------------------
 # set-up, Python packages the scripts and tests import
@@ -28,10 +28,14 @@ tt: setup
 	signoff sim $(CONFIG) channel_ecg --corner tt
 
 # ----------------------------------------------------------------------------
-# full sign-off, as CI runs it
+# full sign-off, as CI runs it, and the electrode-step configuration alone
 # ----------------------------------------------------------------------------
 signoff: setup
 	signoff run $(CONFIG)
+	signoff run signoff/stride_step.toml
+
+step: setup
+	signoff run signoff/stride_step.toml
 
 clean:
 	rm -rf build .pytest_cache

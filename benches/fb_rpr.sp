@@ -44,12 +44,15 @@ Xc     inc   hc    fc   vdd  vss  bp  bn      stride_fb
 Vinc   inc   0     0
 Vfc    fc    0     dc 0 ac 1
 
-* --- Step recovery, 4.2 pF of amplifier input on g --------------------------
+* --- Step recovery, OTA input on g -----------------------------------------
+* The OTA's 0.4 um2 of input gate reads 0.64 fF in a follower at tt (hand-run
+* ac deck); 5 fF bounds it without the bootstrap. The wire load of g is
+* already inside stride_fb.
 Xpos   inpos gpos  ref  vdd  vss  bp  bn      stride_fb
-Cpos   gpos  vss   4.2p
+Cpos   gpos  vss   5f
 Vpos   inpos 0     pwl(0 0 1m 0 1.001m 0.3)
 Xneg   inneg gneg  ref  vdd  vss  bp  bn      stride_fb
-Cneg   gneg  vss   4.2p
+Cneg   gneg  vss   5f
 Vneg   inneg 0     pwl(0 0 1m 0 1.001m -0.3)
 
 .control

@@ -48,8 +48,8 @@ XMb    rb    en    vss   vss   sg13_hv_nmos  w=7u    l=10u  ng=14   ; 14 times D
 
 * --- Gate hold --------------------------------------------------------------
 * bp and bn carry pA and see the gate charge of every pseudo-resistor. A
-* 230 mV step at g moved an undecoupled bp by 140 mV for seconds, and with it
-* both pseudo-resistors. Tied to ref, the gate-source voltages hold. The
+* 230 mV step at g moved an undecoupled bp by 140 mV for about 3 ms, until
+* the output left the rail, and both pseudo-resistors with it. Tied to ref, the gate-source voltages hold. The
 * top plate, with the kit's 55 mohm series resistor, faces ref: on a pA node
 * that resistor swamps the node's own conductance in double precision, and
 * the operating point failed in a third of the ss_hot mismatch samples.

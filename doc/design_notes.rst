@@ -118,7 +118,8 @@ step window).
 The runs still stopped after the step, now at the reference input. A
 hand-run step deck at tt showed bp rising from 0.26 V to 0.40 V while the
 input node rose by 0.23 V. bp carries pA, so the gate charge of the
-pseudo-resistors moved it, and both pseudo-resistors with it, for seconds.
+pseudo-resistors moved it, and both pseudo-resistors with it, for about
+3 ms, until the output came off the rail.
 bp and bn now each carry 1 pF of cap_cmim to ref, and all nine step cases
 run at tt. With the bottom plate on ref, the operating point then failed in
 11 of 30 ss_hot mismatch samples of ota_loop: the kit's cap_cmim puts a

@@ -54,12 +54,13 @@ Figures quoted here are from the schematic at the named corner.
      - high
      - channel_step applies the step on each electrode and on both, in both
        signs, and prints the dead time and the least tail margin.
-     - bench channel_step (see S1)
+     - row step_dead_time of stride_step at tt and ss_cold, pending: one
+       ss_cold run stops early and ss_hot and ff_hot are not run (see S1)
    * - R5
      - The high-pass floor ignored the bcs capacitor.
      - high
      - Cf 300 fF, Cin 15 pF, Rpr of at least 500 Gohm at ff_hot.
-     - row highpass at ff_hot
+     - row highpass at ff_hot, row rpr_min at every corner (fb_rpr)
    * - R6
      - Pseudo-resistor noise was under-budgeted by 2.5 times.
      - medium
