@@ -53,8 +53,7 @@ let m_cg  = abs(@n.xdut.xota.xin.xmcg.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xin
 let m_m6  = abs(@n.xdut.xota.xout.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xout.xm6.nsg13_lv_nmos[vdss])
 let m_m7  = abs(@n.xdut.xota.xout.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xout.xm7.nsg13_lv_pmos[vdss])
 let m_m8  = abs(@n.xdut.xota.xout.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xout.xm8.nsg13_lv_pmos[vdss])
-* the margins go into the vector one by one, because compose read a
-* negative $& value wrongly and the least margin skipped it
+* filled element by element, because compose misreads a negative $& value
 let margins = vector(9)
 let margins[0] = m_ta
 let margins[1] = m_tb

@@ -3,8 +3,10 @@
 .include $ROOT/cells/stride_channel.spice
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
-* vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes
-.option gmin=1e-18 vntol=1e-9 itl1=20000
+* vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes. abstol is 0.1 fA
+* because with the default 1 pA Newton accepted an unconverged point as the
+* output left the rail, and the dead time still moves by 0.15 s at 1 fA.
+.option gmin=1e-18 vntol=1e-9 itl1=20000 abstol=1e-16
 
 * ----------------------------------------------------------------------------
 * supply, reference current, body

@@ -45,9 +45,8 @@ Vinc   inc   0     0
 Vfc    fc    0     dc 0 ac 1
 
 * --- Step recovery, OTA input on g -----------------------------------------
-* The OTA's 0.4 um2 of input gate reads 0.64 fF in a follower at tt (hand-run
-* ac deck); 5 fF bounds it without the bootstrap. The wire load of g is
-* already inside stride_fb.
+* The OTA input reads 0.64 fF in a follower at tt, and 5 fF bounds its
+* 0.4 um2 of gate without the bootstrap. The wire load of g is in stride_fb.
 Xpos   inpos gpos  ref  vdd  vss  bp  bn      stride_fb
 Cpos   gpos  vss   5f
 Vpos   inpos 0     pwl(0 0 1m 0 1.001m 0.3)

@@ -13,15 +13,10 @@ XCin4  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter, 15.03 pF in al
 XCf    g   f    cap_cmim  w=14.09e-6  l=14.09e-6   ; Cf 300 fF, Cin/Cf = 50.1
 
 * --- Pseudo-resistor --------------------------------------------------------
-* Both devices are thick-oxide, because the 2.2 nm lv oxide tunnels tens of
-* fA into g at ff_hot and 1 Tohm turns that into tens of mV; this departs from
-* the specification's sg13_lv devices and stands on the pending list. The
-* pfet body sits on f, which rests at ref, so its junctions on g carry only
-* the leakage offset of g (7 mV at ss_cold to 80 mV at ff_hot). The nfet
-* body sits on the substrate, as do the bodies of its replicas in
-* stride_prbias, so that replica and device see the same threshold at the
-* same source voltage; its junction on g leaks about 1 fA at ff_hot, equal
-* on both inputs.
+* Thick oxide, because the lv oxide tunnels tens of fA into g at ff_hot and
+* 1 Tohm turns that into tens of mV. This departs from the sg13_lv devices of
+* the specification and is on the pending list. Both bodies match those of
+* the replicas in stride_prbias.
 XMn    g   bn   f   vss   sg13_hv_nmos  w=0.6u  l=4u    ; pulls g up after a negative step
 XMp    g   bp   f   f     sg13_hv_pmos  w=0.3u  l=10u   ; pulls g down after a positive step
 

@@ -19,10 +19,9 @@ XPa4   pa3   dp    vdd   vdd   sg13_hv_pmos  w=2u    l=8u   ad=0.36p pd=4.36u as
 
 * --- nfet loop --------------------------------------------------------------
 * An and Bn share a gate and the substrate, so ref - isnk = UT ln 584 at every
-* corner. Rn shares gate and substrate with the pseudo-resistor nfet. In weak
-* inversion a current with the body on the substrate goes as exp(-Vs/UT) for
-* a given gate, so each Rn finger on isnk carries 584 times the
-* pseudo-resistor's current on ref, whatever the body effect.
+* corner. Rn shares gate and substrate with the pseudo-resistor nfet, and in
+* weak inversion the current goes as exp(-Vs/UT) for a given gate, so each Rn
+* finger on isnk carries 584 times the pseudo-resistor's current on ref.
 XAn    cn    cn    ref   vss   sg13_hv_nmos  w=16u   l=4u   ng=4    ; density reference on ref
 XBn    vdd   cn    isnk  vss   sg13_hv_nmos  w=4u    l=4u           ; takes 0.97 nA of isnk
 XRn    bn    bn    isnk  vss   sg13_hv_nmos  w=2.4u  l=4u   ng=4    ; four pseudo-resistor nfets
@@ -47,12 +46,9 @@ XPb    rb    rb    ref   ref   sg13_lv_pmos  w=1u    l=1u           ; low thresh
 XMb    rb    en    vss   vss   sg13_hv_nmos  w=7u    l=10u  ng=14   ; 14 times De
 
 * --- Gate hold --------------------------------------------------------------
-* bp and bn carry pA and see the gate charge of every pseudo-resistor. A
-* 230 mV step at g moved an undecoupled bp by 140 mV for about 3 ms, until
-* the output left the rail, and both pseudo-resistors with it. Tied to ref, the gate-source voltages hold. The
-* top plate, with the kit's 55 mohm series resistor, faces ref: on a pA node
-* that resistor swamps the node's own conductance in double precision, and
-* the operating point failed in a third of the ss_hot mismatch samples.
+* Without these, a 300 mV electrode step moved bp by 140 mV for about 3 ms.
+* The top plate and its 55 mohm series resistor face ref, because on a pA
+* node they broke the operating point in double precision.
 XCbp   ref   bp    cap_cmim  w=25.8e-6  l=25.8e-6   ; 1 pF, bp holds through a 300 mV electrode step
 XCbn   ref   bn    cap_cmim  w=25.8e-6  l=25.8e-6   ; 1 pF, the same for bn
 

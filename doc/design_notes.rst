@@ -150,9 +150,22 @@ aborted); the decoupled gates of note 11 with the bottom plates on the
 gates (10.05 to 10.14 s in hand-run channel_step decks, over the 10 s limit
 of step_dead_time); and the reference moved to 0.36 of the supply, which
 gave 20 mV of tail margin at ss_cold but no operating point at ss_hot and
-was dropped. With the final netlists (2 um mirror, top plates on ref) the
-step run gives 9.59 to 9.61 s for the +300 mV steps on inp at ss_cold, 4%
-inside the limit. One case, +300 mV on inp with -300 mV on inn at ss_cold,
-stops with a time step too small 1.9 ms after the step whatever the
-time-step limit (down to 5 ms), gmin (1e-15 S) or iteration limit (itl4
-100), so the row stays on the pending list.
+was dropped. With the final netlists (2 um mirror, top plates on ref) and
+the current tolerance of note 14, the step run gives 9.74 to 9.83 s for the
++300 mV steps on inp at ss_cold, within the limit by 0.17 s.
+
+14 False convergence after the rail
+===================================
+
+The step run at ss_cold with +300 mV on inp and -300 mV on inn stopped with
+a time step too small 1.9 ms after the step, whatever the time-step limit
+(down to 5 ms), gmin (1e-15 S) or iteration limit. A record with a 1 us
+limit showed the cause: the tails sit at the supply, o1 climbs on fA
+currents, and the output is just leaving the rail, so every current that
+decides the next step is far below ngspice's default current tolerance of
+1 pA. Newton accepted a point that had not converged, and the next step
+could not be solved from it. channel_step now sets abstol to 0.1 fA, two
+decades below the 10 fA forward current of a pseudo-resistor at rest. The
+dead time still depends on it: 9.62 s at 1 fA and 9.77 s at 0.1 fA for that
+case (hand-run decks, schematic), and 0.01 fA ran over 30 minutes for 7 s
+of record, so the figure carries about 0.2 s of numerical doubt.

@@ -54,8 +54,8 @@ Figures quoted here are from the schematic at the named corner.
      - high
      - channel_step applies the step on each electrode and on both, in both
        signs, and prints the dead time and the least tail margin.
-     - row step_dead_time of stride_step at tt and ss_cold, pending: one
-       ss_cold run stops early and ss_hot and ff_hot are not run (see S1)
+     - row step_dead_time of stride_step at tt and ss_cold (see S1); ss_hot
+       and ff_hot are not run and are listed
    * - R5
      - The high-pass floor ignored the bcs capacitor.
      - high
@@ -105,4 +105,4 @@ Figures quoted here are from the schematic at the named corner.
      - rows rpr_min (500 Gohm) and rpr_max (2000 Gohm) of stride.toml at
        every corner (bench fb_rpr); row step_dead_time of the configuration
        stride_step (at most 10 s for every step case, at tt and ss_cold),
-       which is still open at ss_cold and listed
+       worst 9.83 s at ss_cold

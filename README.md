@@ -73,13 +73,15 @@ both of 2026-12-25 on the committed netlists.
 | rpr_min (own row) | at least 500 Gohm | 941 Gohm | ff_hot | 941 to 1131 Gohm | met | stride run, fb_rpr |
 | rpr_max (own row) | at most 2000 Gohm | 1131 Gohm | ss_hot | 941 to 1131 Gohm | met | stride run, fb_rpr |
 | leakage_offset (own row) | -10 to 10 mV | -0.69 mV | ss_hot | -0.69 to -0.05 mV | met | stride run, fb_rpr |
-| step_dead_time (own row), tt and ss_cold | at most 10 s | 9.61 s | ss_cold, +300 mV on inp | 0 to 9.61 s over 17 runs | pending: the 18th run stops early | step run, channel_step |
+| step_dead_time (own row), tt and ss_cold | at most 10 s | 9.83 s | ss_cold, +300 mV on both electrodes | 0 to 9.83 s over 18 runs | met, 0.17 s to spare | step run, channel_step |
 
 Rows not met, and parts of the specification not built yet, stand in
 signoff/pending, which CI prints. The most important are the noise row (the
 input pairs are kept tiny against gate tunnelling), the pseudo-resistors on
-sg13_hv devices where the specification asks for sg13_lv, and the step dead
-time at ss_cold.
+sg13_hv devices where the specification asks for sg13_lv, and the step runs
+at ss_hot and ff_hot, which are not made yet. The step dead time at ss_cold
+moves by about 0.15 s with ngspice's current tolerance (design failure
+notes, note 14), so its 0.17 s to spare is thin.
 
 ## 3 Use
 
