@@ -9,6 +9,5 @@ Xout  vdd vss o1 pb pc out stride_ota_out
 
 * compensation, Cc from out to the common-gate source
 XCc   out x  cap_cmim w=50u l=50u                   ; 3.75 pF plus perimeter
-Cpl_c x   vss 30f                                  ; Metal5 bottom plate, estimate
 
 .ends stride_ota

@@ -47,10 +47,4 @@ XM3   d1  d1  vss vss sg13_lv_nmos w=2u   l=8u      ; plain diode, narrow so Vgs
 XM4   x   d1  vss vss sg13_lv_nmos w=2u   l=8u      ; output device drains into x
 XMcg  o1  nc  x   vss sg13_lv_nmos w=4u   l=1u      ; common-gate device, gmc
 
-* estimated wire loads
-Cw_o1 o1  vss 20f
-Cw_x  x   vss 20f
-Cw_d1 d1  vss 10f
-Cw_t1 t1  vss 10f
-
 .ends stride_ota_in

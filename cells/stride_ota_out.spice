@@ -12,8 +12,4 @@ XM6   out o1  vss vss sg13_lv_nmos w=0.15u l=3u    ; 460 nA, o1 near 0.35 V at f
 XM7   s7  pb  vdd vdd sg13_lv_pmos w=92u  l=2u ng=46 ; 46 fingers of the 10 nA device
 XM8   out pc  s7  vdd sg13_lv_pmos w=20u  l=0.5u ng=4 ; load cascode
 
-* estimated wire loads
-Cw_out out vss 20f
-Cw_s7  s7  vss 10f
-
 .ends stride_ota_out
