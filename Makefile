@@ -2,10 +2,12 @@
 # Makefile   set-up, tests and sign-off of the Stride channel
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/stride.toml
+PYTHON   ?= python3
+CONFIG   := signoff/stride.toml
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: setup test tt signoff step clean
+.PHONY: setup test tt layout rules layout-png signoff step clean
 
 # ----------------------------------------------------------------------------
 # set-up, Python packages the scripts and tests import
@@ -28,10 +30,23 @@ tt: setup
 	signoff sim $(CONFIG) channel_ecg --corner tt
 
 # ----------------------------------------------------------------------------
+# drawn OTA, the project's own layout rules on it, and its picture
+# ----------------------------------------------------------------------------
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stride_ota.py
+
+rules: layout
+	$(PYTHON) layout/check_rules.py build/gds/stride_ota.gds
+
+layout-png: layout
+	$(PYTHON) layout/layout_png.py build/gds/stride_ota.gds --output doc/figures/stride_ota_layout.png
+
+# ----------------------------------------------------------------------------
 # full sign-off, as CI runs it, and the electrode-step configuration alone
 # ----------------------------------------------------------------------------
-signoff: setup
+signoff: setup rules
 	signoff run $(CONFIG)
+	signoff run signoff/stride_ota.toml
 	signoff run signoff/stride_step.toml
 
 step: setup

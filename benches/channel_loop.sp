@@ -1,5 +1,4 @@
 * channel_loop.sp   loop gain of the channel, Tian probe at the OTA output
-.include $ROOT/cells/stride_ota.spice
 .include $ROOT/cells/stride_channel.spice
 .param cload=5p
 
@@ -29,7 +28,8 @@ Xfbp  inp  gp ref vdd 0 bp bn        stride_fb
 Xota  vdd  0 gp gn pb pc nc out      stride_ota
 
 * start Newton near the leakage-raised input level
-.nodeset v(gp)={0.42*vdd} v(gn)={0.42*vdd} v(out)={0.38*vdd}
+.nodeset v(gp)={0.42*vdd} v(gn)={0.42*vdd} v(out)={0.36*vdd}
++ v(xota.ta)={0.83*vdd} v(xota.tb)={0.83*vdd} v(xota.tc)={0.83*vdd}
 Vprb  out  fb   dc 0 ac 1
 Iprb  0    out  dc 0 ac 0
 CL    out  0    {cload}

@@ -1,5 +1,4 @@
 * channel_noise.sp   input-referred noise of the channel, 1 Hz to 1 kHz
-.include $ROOT/cells/stride_ota.spice
 .include $ROOT/cells/stride_channel.spice
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
@@ -24,7 +23,8 @@ Ren   sn   inn  51k
 Cen   sn   inn  47n
 
 * start Newton near the leakage-raised input level
-.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.38*vdd}
+.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.36*vdd}
++ v(xdut.xota.ta)={0.83*vdd} v(xdut.xota.tb)={0.83*vdd} v(xdut.xota.tc)={0.83*vdd}
 Xdut  vdd  0 inp inn iref out ref stride_channel
 CL    out  0    5p
 Cref  ref  0    5p
@@ -40,9 +40,10 @@ noise v(out,ref) Vsp dec 20 1 1k 1
 * ----------------------------------------------------------------------------
 * output spectra of the main devices, grouped by the post step
 * ----------------------------------------------------------------------------
-* The total holds every device. Only the OTA, the bias devices that reach
-* it, the pseudo-resistors, the divider and the electrodes are listed.
+* The total holds every device. The extracted OTA names its devices by
+* finger, so only the bias devices that reach it, the pseudo-resistors, the
+* divider and the electrodes are listed, and the OTA is the rest.
 setplot noise1
-wrdata noise.dat inoise_spectrum onoise_spectrum onoise_n.xdut.xota.xin.xma1.nsg13_lv_pmos onoise_n.xdut.xota.xin.xma2.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmb1.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmb2.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmb3.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmc1.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmc2.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmc3.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmta.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmtb.nsg13_lv_pmos onoise_n.xdut.xota.xin.xmtc.nsg13_lv_pmos onoise_n.xdut.xota.xin.xm3.nsg13_lv_nmos onoise_n.xdut.xota.xin.xm4.nsg13_lv_nmos onoise_n.xdut.xota.xin.xmx.nsg13_lv_nmos onoise_n.xdut.xota.xin.xmcg.nsg13_lv_nmos onoise_n.xdut.xota.xout.xm6.nsg13_lv_nmos onoise_n.xdut.xota.xout.xm7.nsg13_lv_pmos onoise_n.xdut.xota.xout.xm8.nsg13_lv_pmos onoise_n.xdut.xbias.xmr0.nsg13_lv_nmos onoise_n.xdut.xbias.xmr1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1c.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2c.nsg13_lv_nmos onoise_n.xdut.xbias.xmp0.nsg13_lv_pmos onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos onoise_n.xdut.xbias.xmp2.nsg13_lv_pmos onoise_n.xdut.xbias.xmn4.nsg13_lv_nmos onoise_n.xdut.xbias.xmn5.nsg13_lv_nmos onoise_n.xdut.xfbn.xmn.nsg13_hv_nmos onoise_n.xdut.xfbn.xmp.nsg13_hv_pmos onoise_n.xdut.xfbp.xmn.nsg13_hv_nmos onoise_n.xdut.xfbp.xmp.nsg13_hv_pmos onoise_n.xdut.xref.xrtop.nr1 onoise_n.xdut.xref.xrbot.nr1 onoise_rep onoise_ren
+wrdata noise.dat inoise_spectrum onoise_spectrum onoise_n.xdut.xbias.xmr0.nsg13_lv_nmos onoise_n.xdut.xbias.xmr1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1c.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2c.nsg13_lv_nmos onoise_n.xdut.xbias.xmp0.nsg13_lv_pmos onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos onoise_n.xdut.xbias.xmp2.nsg13_lv_pmos onoise_n.xdut.xbias.xmn4.nsg13_lv_nmos onoise_n.xdut.xbias.xmn5.nsg13_lv_nmos onoise_n.xdut.xfbn.xmn.nsg13_hv_nmos onoise_n.xdut.xfbn.xmp.nsg13_hv_pmos onoise_n.xdut.xfbp.xmn.nsg13_hv_nmos onoise_n.xdut.xfbp.xmp.nsg13_hv_pmos onoise_n.xdut.xref.xrtop.nr1 onoise_n.xdut.xref.xrbot.nr1 onoise_rep onoise_ren
 .endc
 .end

@@ -1,6 +1,6 @@
 * channel_op.sp   quiescent point of the channel
-.include $ROOT/cells/stride_ota.spice
 .include $ROOT/cells/stride_channel.spice
+.include $ROOT/benches/ota_probes.inc
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
 * vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes
@@ -24,7 +24,8 @@ Ren   sn   inn  51k
 Cen   sn   inn  47n
 
 * start Newton near the leakage-raised input level
-.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.38*vdd}
+.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.36*vdd}
++ v(xdut.xota.ta)={0.83*vdd} v(xdut.xota.tb)={0.83*vdd} v(xdut.xota.tc)={0.83*vdd}
 Xdut  vdd  0 inp inn iref out ref stride_channel
 CL    out  0    5p
 Cref  ref  0    5p
@@ -44,15 +45,15 @@ print out_offset_mv ref_ratio
 * ----------------------------------------------------------------------------
 * saturation margin, |Vds| less |Vdsat|
 * ----------------------------------------------------------------------------
-let m_ta  = abs(@n.xdut.xota.xin.xmta.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xin.xmta.nsg13_lv_pmos[vdss])
-let m_tb  = abs(@n.xdut.xota.xin.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xin.xmtb.nsg13_lv_pmos[vdss])
-let m_tc  = abs(@n.xdut.xota.xin.xmtc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xin.xmtc.nsg13_lv_pmos[vdss])
-let m_m3  = abs(@n.xdut.xota.xin.xm3.nsg13_lv_nmos[vds])  - abs(@n.xdut.xota.xin.xm3.nsg13_lv_nmos[vdss])
-let m_m4  = abs(@n.xdut.xota.xin.xm4.nsg13_lv_nmos[vds])  - abs(@n.xdut.xota.xin.xm4.nsg13_lv_nmos[vdss])
-let m_cg  = abs(@n.xdut.xota.xin.xmcg.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xin.xmcg.nsg13_lv_nmos[vdss])
-let m_m6  = abs(@n.xdut.xota.xout.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xout.xm6.nsg13_lv_nmos[vdss])
-let m_m7  = abs(@n.xdut.xota.xout.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xout.xm7.nsg13_lv_pmos[vdss])
-let m_m8  = abs(@n.xdut.xota.xout.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xout.xm8.nsg13_lv_pmos[vdss])
+let m_ta  = abs(@n.xpta.nsg13_lv_pmos[vds]) - abs(@n.xpta.nsg13_lv_pmos[vdss])
+let m_tb  = abs(@n.xptb.nsg13_lv_pmos[vds]) - abs(@n.xptb.nsg13_lv_pmos[vdss])
+let m_tc  = abs(@n.xptc.nsg13_lv_pmos[vds]) - abs(@n.xptc.nsg13_lv_pmos[vdss])
+let m_m3  = abs(@n.xp3.nsg13_lv_nmos[vds])  - abs(@n.xp3.nsg13_lv_nmos[vdss])
+let m_m4  = abs(@n.xp4.nsg13_lv_nmos[vds])  - abs(@n.xp4.nsg13_lv_nmos[vdss])
+let m_cg  = abs(@n.xpcg.nsg13_lv_nmos[vds]) - abs(@n.xpcg.nsg13_lv_nmos[vdss])
+let m_m6  = abs(@n.xp6.nsg13_lv_nmos[vds]) - abs(@n.xp6.nsg13_lv_nmos[vdss])
+let m_m7  = abs(@n.xp7.nsg13_lv_pmos[vds]) - abs(@n.xp7.nsg13_lv_pmos[vdss])
+let m_m8  = abs(@n.xp8.nsg13_lv_pmos[vds]) - abs(@n.xp8.nsg13_lv_pmos[vdss])
 * filled element by element, because compose misreads a negative $& value
 let margins = vector(9)
 let margins[0] = m_ta
@@ -66,7 +67,11 @@ let margins[7] = m_m7
 let margins[8] = m_m8
 let sat_margin_mv = 1000 * vecmin(margins)
 print sat_margin_mv
-let tail_mv = 1000 * m_ta
+let tails = vector(3)
+let tails[0] = m_ta
+let tails[1] = m_tb
+let tails[2] = m_tc
+let tail_mv = 1000 * vecmin(tails)
 let mirror_mv = 1000 * m_m4
 let cg_mv = 1000 * m_cg
 print tail_mv mirror_mv cg_mv

@@ -1,6 +1,6 @@
 * channel_step.sp   300 mV electrode steps, dead time and tail margin
-.include $ROOT/cells/stride_ota.spice
 .include $ROOT/cells/stride_channel.spice
+.include $ROOT/benches/ota_probes.inc
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
 * vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes. abstol is 0.1 fA
@@ -27,7 +27,8 @@ Ren   sn   inn  51k
 Cen   sn   inn  47n
 
 * start Newton near the leakage-raised input level
-.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.38*vdd}
+.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.36*vdd}
++ v(xdut.xota.ta)={0.83*vdd} v(xdut.xota.tb)={0.83*vdd} v(xdut.xota.tc)={0.83*vdd}
 Xdut  vdd  0 inp inn iref out ref stride_channel
 CL    out  0    5p
 Cref  ref  0    5p
@@ -42,9 +43,9 @@ op
 * ----------------------------------------------------------------------------
 * tail saturation voltages at the quiescent point
 * ----------------------------------------------------------------------------
-let sat_ta = abs(@n.xdut.xota.xin.xmta.nsg13_lv_pmos[vdss])
-let sat_tb = abs(@n.xdut.xota.xin.xmtb.nsg13_lv_pmos[vdss])
-let sat_tc = abs(@n.xdut.xota.xin.xmtc.nsg13_lv_pmos[vdss])
+let sat_ta = abs(@n.xpta.nsg13_lv_pmos[vdss])
+let sat_tb = abs(@n.xptb.nsg13_lv_pmos[vdss])
+let sat_tc = abs(@n.xptc.nsg13_lv_pmos[vdss])
 setplot const
 let sats = vector(3)
 let sats[0] = op1.sat_ta
@@ -56,9 +57,9 @@ let sats[2] = op1.sat_tc
 * ----------------------------------------------------------------------------
 tran 1m 120 0 20m
 let vout = v(out) - v(ref)
-let m_ta = v(vdd) - v(xdut.xota.xin.ta) - const.sats[0]
-let m_tb = v(vdd) - v(xdut.xota.xin.tb) - const.sats[1]
-let m_tc = v(vdd) - v(xdut.xota.xin.tc) - const.sats[2]
+let m_ta = v(vdd) - v(xdut.xota.ta) - const.sats[0]
+let m_tb = v(vdd) - v(xdut.xota.tb) - const.sats[1]
+let m_tc = v(vdd) - v(xdut.xota.tc) - const.sats[2]
 let margin = m_ta
 let margin = (m_tb lt margin) * m_tb + (m_tb ge margin) * margin
 let margin = (m_tc lt margin) * m_tc + (m_tc ge margin) * margin

@@ -1,5 +1,4 @@
 * channel_tran.sp   2 mVpp 100 Hz sine through the electrodes
-.include $ROOT/cells/stride_ota.spice
 .include $ROOT/cells/stride_channel.spice
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
@@ -24,7 +23,8 @@ Ren   sn   inn  51k
 Cen   sn   inn  47n
 
 * start Newton near the leakage-raised input level
-.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.38*vdd}
+.nodeset v(xdut.gp)={0.42*vdd} v(xdut.gn)={0.42*vdd} v(out)={0.36*vdd}
++ v(xdut.xota.ta)={0.83*vdd} v(xdut.xota.tb)={0.83*vdd} v(xdut.xota.tc)={0.83*vdd}
 Xdut  vdd  0 inp inn iref out ref stride_channel
 CL    out  0    5p
 Cref  ref  0    5p

@@ -1,6 +1,6 @@
 * fb_rpr.sp   pseudo-resistor value, leakage and step recovery
 
-* The bench ground sits at the reference level (vss at -0.38 vdd), because
+* The bench ground sits at the reference level (vss at -0.36 vdd), because
 * the 55 mohm series resistor inside cap_cmim leaves about 1e-14 S of
 * round-off at g, and every volt between g and ground would read as several
 * fA of false current.
@@ -13,7 +13,7 @@
 
 * --- Supply, reference and bias ---------------------------------------------
 Vsup   vdd   vss   {vdd}
-Vlow   vss   0     {-0.38*vdd}
+Vlow   vss   0     {-0.36*vdd}
 Isnk   isnk  vss   1n
 Isrc   vddb  isrc  1n
 Xref   vdd   vss   ref                        stride_ref

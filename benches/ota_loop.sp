@@ -1,5 +1,4 @@
 * ota_loop.sp   OTA in unity-gain feedback, Tian probe at the output
-.include $ROOT/cells/stride_ota.spice
 .param cload=5p
 
 * ----------------------------------------------------------------------------

@@ -1,14 +1,14 @@
 * ----------------------------------------------------------------------------
-* stride_ref.spice   channel reference at 0.38 of the supply
+* stride_ref.spice   channel reference at 0.36 of the supply
 * ----------------------------------------------------------------------------
 
 .subckt stride_ref vdd vss ref
 
 * --- Divider ----------------------------------------------------------------
-* Both legs use the same 61 um segment, so the ratio 19/50 holds at every
-* sheet-resistance corner. 10 Mohm at tt, 2.4 Mohm seen from ref.
-XRtop  vdd  ref  vss  rhigh  w=0.5e-6  l=61e-6  b=30    ; 31 segments, 6.2 Mohm
-XRbot  ref  vss  vss  rhigh  w=0.5e-6  l=61e-6  b=18    ; 19 segments, 3.8 Mohm
+* Both legs use the same 61 um segment, so the ratio 18/50 holds at every
+* sheet-resistance corner. 10 Mohm at tt, 2.3 Mohm seen from ref.
+XRtop  vdd  ref  vss  rhigh  w=0.5e-6  l=61e-6  b=31    ; 32 segments, 6.4 Mohm
+XRbot  ref  vss  vss  rhigh  w=0.5e-6  l=61e-6  b=17    ; 18 segments, 3.6 Mohm
 
 * --- Decoupling -------------------------------------------------------------
 * 10 pF puts the divider pole at 6.7 Hz. Bottom plates sit on ref.

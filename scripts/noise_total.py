@@ -95,6 +95,8 @@ def main():
                         metavar=("LOW", "HIGH"), help="band in Hz (default 1 1000)")
     parser.add_argument("--group", action="append", default=[], metavar="NAME=REGEX",
                         help="sum the contributors whose names match REGEX into NAME (repeatable)")
+    parser.add_argument("--rest", metavar="NAME",
+                        help="print the total less every listed contributor as NAME_uvrms")
     parser.add_argument("--drop", metavar="REGEX",
                         help="leave out the contributor columns whose names match REGEX")
     parser.add_argument("--gain-from-inoise", action="store_true",
@@ -157,6 +159,12 @@ def main():
     for name, indices in results:
         power = sum((data[:, column] / gain) ** 2 for column in indices)
         print(f"{name}_uvrms = {1e6 * np.sqrt(band_power(freq, power, low, high)):.6g}")
+
+    # unlisted devices, for a block whose extracted devices have no stable names
+    if args.rest:
+        listed = sum(data[:, column] ** 2 for column in range(3, data.shape[1]))
+        power = np.clip(data[:, 2] ** 2 - listed, 0.0, None) / gain ** 2
+        print(f"{args.rest}_uvrms = {1e6 * np.sqrt(band_power(freq, power, low, high)):.6g}")
 
 
 if __name__ == "__main__":

@@ -420,6 +420,20 @@ def test_noise_groups(tmp_path):
     assert result["vn_uvrms"] == pytest.approx(total, rel=0.002)
 
 
+def test_noise_rest_of_total(tmp_path):
+    # the total holds a 30 nV/sqrt(Hz) device that no column lists
+    freq = log_sweep(0.3, 3e5, 10)
+    gain = np.full(len(freq), 50.0)
+    listed = [(REFERENCE, gain * 20e-9)]
+    total = gain * np.hypot(20e-9, 30e-9)
+    write_wrdata(tmp_path / "noise.dat", [("frequency", freq), ("gain", gain),
+                                          ("onoise_spectrum", total)] + listed)
+    result = figures(run("noise_total.py", "noise.dat", "--rest", "ota",
+                         "--group", "reference=xref", run_dir=tmp_path))
+    assert result["ota_uvrms"] == pytest.approx(white_uv(30e-9), rel=0.002)
+    assert result["reference_uvrms"] == pytest.approx(white_uv(20e-9), rel=0.002)
+
+
 def test_noise_group_first_match_wins(tmp_path):
     grouping_case(tmp_path)
     result = figures(run("noise_total.py", "noise.dat", "--group", "pair=xin",
