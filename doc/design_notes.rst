@@ -169,3 +169,170 @@ decades below the 10 fA forward current of a pseudo-resistor at rest. The
 dead time still depends on it: 9.62 s at 1 fA and 9.77 s at 0.1 fA for that
 case (hand-run decks, schematic), and 0.01 fA ran over 30 minutes for 7 s
 of record, so the figure carries about 0.2 s of numerical doubt.
+
+15 Input common-mode room at the slow corner
+============================================
+
+The first cut held its tails 3.2 mV out of triode at ss_cold, and after a
+differential 300 mV step they sat up to 93 mV inside triode for 9.8 s. Each
+tail needs the supply less ref, less the lift of the inputs above ref, less
+the pair's Vsg. The lift comes from the gate current (note 16) and hardly
+moves with the pairs' width, because a wider pair lowers Vsg by n UT ln 2 a
+doubling and raises its gate current, and so the lift, by the same amount.
+Three changes together give the room. The first stage runs at 150 nA
+instead of 300 nA (tails of 5 fingers), which lowers Vsg by about 25 mV. The
+reference moves from 0.38 to 0.36 of the supply (18 of 50 divider
+segments), 18 mV at 0.9 V. Pair A's units are 0.22/0.5 um, long enough to
+take the low threshold of a longer device. Cc falls from 3.75 to 1.84 pF, so
+the OTA keeps its unity-gain frequency at half the first-stage
+transconductance. The reference at 0.36 had failed at ss_hot with 100 nA
+tails (note 13), but converges at every corner with 50 nA tails.
+
+The least tail margin is now 47.7 mV at ss_cold, and 23.9 mV over the 30
+mismatch samples there (own row tail_margin_mismatch). Power falls from
+0.92 to 0.77 uW at tt. The figures are from the stride run of 2026-12-25
+on the extracted OTA.
+
+16 Gate current against the noise row
+=====================================
+
+The noise row asks for 10 uVrms from 1 Hz to 1 kHz, and the channel gives
+139 to 158 uVrms, almost all of it flicker noise of the input pairs. The
+figures below are from hand-run channel_op decks with 0 V sources between
+the feedback networks and the OTA inputs, on the schematic with the final
+sizes, at the OTA's own gate and drain voltages. Each input node carries
+1.34 um of gate width and 0.49 um2 of gate area (two 0.22/0.5 um units and
+three 0.3/0.3 um units).
+
+The table below lists, for one node, the gate current that the
+pseudo-resistor carries, the high-pass corner of the channel (channel_ac,
+schematic), the shot noise of that current referred through Cin = 15 pF,
+and the flicker noise of the node's devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate current, inp / inn (fA)
+     - High-pass corner (Hz)
+     - Shot noise, both nodes (uVrms)
+     - Channel noise (uVrms)
+   * - tt
+     - 142 / 171
+     - 1.80
+     - 3.3
+     - 141
+   * - ss_cold
+     - 59 / 73
+     - 0.97
+     - 2.1
+     - 139
+   * - ss_hot
+     - 68 / 74
+     - 0.86
+     - 2.2
+     - 158
+   * - ff_hot
+     - 90 / 69
+     - 1.04
+     - 2.3
+     - 145
+
+The gate current flows out of the gate, mostly by gate-to-source overlap
+tunnelling (about 160 fA per um of width at tt, nearly independent of Vsg).
+The gate-to-drain overlap term has the opposite sign and cancels part of it
+when the drain sits well below the gate, so the drains of both inputs are
+held near o1. A pseudo-resistor carrying a current I has an incremental
+resistance of at most n UT / I, so 1.8 Hz with Cf = 300 fF allows about
+110 fA a node at tt. Flicker noise is about 23 uV um / sqrt(W L) per root
+hertz at 1 Hz, times 2.6 for the band, and the two nodes add in power, so
+10 uVrms needs about 90 um2 a node. At 0.3 pA/um2 that area tunnels about
+27 pA, whose shot noise alone is 31 uVrms a node and whose pseudo-resistor
+would sit near 1 Gohm (a high-pass corner of hundreds of hertz). The noise
+row therefore cannot be met with gates DC-coupled to Tohm nodes in
+sg13_lv devices. Only a structure that moves the signal away from the
+input gate current, such as chopping, can.
+
+Attempt 2 varied the input sizing. Each variant below was simulated with
+channel_ac at the four corners, channel_noise at tt and channel_op at
+ss_cold and ff_hot with 30 mismatch samples (signoff sim, schematic, 150 nA
+first stage).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input units
+     - Noise, tt (uVrms)
+     - Highest high-pass corner (Hz)
+     - Tail margin, ss_cold, nominal / least of 30 (mV)
+   * - all 0.3/0.3, pair A 0.22/0.3
+     - 153.4
+     - 1.77 (tt)
+     - 39.4 / 4.2
+   * - pair A 0.22/0.5, the rest 0.3/0.3 (kept)
+     - 140.9
+     - 1.80 (tt)
+     - 41.6 / 10.8
+   * - all units 0.4 um long
+     - 132.3
+     - 1.85 (tt)
+     - not run
+   * - pair A 0.22/1.0, the rest 0.3/0.3
+     - 132.0
+     - 1.92 (tt)
+     - 29.6 / 2 of 30 samples without an operating point
+   * - all units 0.15 um wide (pair A 0.15/0.45)
+     - 204.9
+     - 1.11 (tt)
+     - 21.1 / 1 of 30 samples without an operating point
+
+The kept sizing gives the least noise that holds the high-pass corner
+within 10% of its limit. Attempt 3 was the circuit change of note 15 (half
+the first-stage current, the reference at 0.36 of the supply). It raised
+the input room, as intended, and left the noise where the analysis puts it
+(149 uVrms before, 141 after at tt, extracted OTA), because flicker noise
+does not depend on the current and the gate current hardly does. The row
+stays open with 139.1 to 158.0 uVrms over the corners (stride run of
+2026-12-25, extracted OTA).
+
+17 Gate current of the extracted OTA
+====================================
+
+The channel with the extracted OTA gave a high-pass corner of 1.37 Hz at
+tt against 1.80 Hz with the schematic, and the inputs drew 97 and 117 fA
+against 142 and 171 fA. Magic's netlist sets pre_layout=0 on every device,
+and the kit's parameter sets then shorten the overlap length (lov), which is
+meant for the overlap capacitance that extraction counts on its own. The
+overlap tunnelling falls with it: one 0.3/0.3 um pmos at tt draws 57 fA
+with the flag left at its default and 39 fA with pre_layout=0 (hand-run
+deck). Silicon does not change its gate current with the extractor, so
+the schematic figure of the high-pass corner (1.80 Hz at tt) is the design
+figure, and the row's extracted figure is optimistic by about a quarter.
+
+18 Third sg13_lv pseudo-resistor
+================================
+
+The third attempt on sg13_lv devices was a stack of 24 pmos, each 0.15/10 um
+with its gate and n-well on its source, half of them turned each way so
+that the chain conducts alike in both directions. With no gate-source
+voltage it needs no replica bias and tunnels almost nothing into g. One
+such device at 1 mV measures 860 Gohm at tt, 34 Tohm at ss, 0 C, 595 Gohm at
+ss, 70 C and 9.8 Gohm at ff, 70 C (hand-run decks), a spread of 3500. The
+stack gave 230 Gohm at ff_hot, a high-pass corner of 2.56 Hz with no gate
+current at all (fb_rpr, schematic), and no operating point at tt, ss_cold
+and ss_hot, where it is tens of Tohm. A stack long enough for 500 Gohm at
+ff_hot would reach about 40 Tohm at tt and 1.5 Pohm at ss_cold, and an
+electrode step would take hours to recover. The pseudo-resistors stay on
+sg13_hv devices, a departure from the specification's sg13_lv devices that
+stays listed.
+
+19 Device probes on the extracted OTA
+=====================================
+
+Magic names the extracted devices by finger (X0 to X90), so the device
+probes of channel_op and channel_step found nothing once the drawn OTA was
+simulated. The benches now read the saturation voltages from copies of the
+margin devices in benches/ota_probes.inc, driven through E sources from the
+channel's own nodes. With the extracted OTA, one mismatch sample of 30 at
+ss_cold then had no operating point. A node set on the three tail nodes
+(0.83 of the supply) brings every sample to convergence.

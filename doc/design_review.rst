@@ -102,7 +102,76 @@ Figures quoted here are from the schematic at the named corner.
        it within a small factor of its ff_hot value at every corner, and its
        two devices conduct exponentially more for a large excursion of
        either sign.
-     - rows rpr_min (500 Gohm) and rpr_max (2000 Gohm) of stride.toml at
-       every corner (bench fb_rpr); row step_dead_time of the configuration
-       stride_step (at most 10 s for every step case, at tt and ss_cold),
-       worst 9.83 s at ss_cold
+     - row highpass_margin of stride.toml at every corner, which judges the
+       pseudo-resistance while it carries the inputs' gate current (the
+       rows rpr_min and rpr_max were removed, see N2); row step_dead_time
+       of the configuration stride_step
+
+2 Findings on the first cut
+===========================
+
+The first cut was read again in its netlists and in the waveforms of a
+full sign-off run, and six more findings were made. The table below keeps
+them as the first table does. Figures are from the stride run of
+2026-12-25 with the extracted OTA in the schematic channel unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The input pairs, 0.4 um2 a node, give 148 of the 149 uVrms of
+       channel noise at tt against the 10 uVrms of the row noise.
+     - high
+     - Analysis and attempts 2 and 3 in design failure note 16. The gate
+       current of sg13_lv inputs large enough for 10 uVrms would put the
+       high-pass corner at hundreds of hertz, so the row is out of reach in
+       this structure. The kept sizing (pair A 0.22/0.5 um) gives 139.1 to
+       158.0 uVrms.
+     - row noise, open in signoff/pending with its best figure
+   * - N2
+     - f_low was 1.986 Hz at tt against 2 Hz, and fb_rpr judged the
+       pseudo-resistance at zero current, a point the channel never holds.
+     - high
+     - Note 15 (less lift of the inputs, pair A longer). The rows rpr_min
+       and rpr_max were removed, because the pseudo-resistors carry the
+       gate current in the channel. fb_rpr still prints the zero-current
+       figure.
+     - own row highpass_margin (at most 1.8 Hz) at every corner, 1.371 Hz
+       at tt (1.80 Hz on the schematic OTA, note 17); the crossings run
+   * - N3
+     - The tails had 3.2 mV of margin at ss_cold and sat 93 mV inside
+       triode for 9.8 s after a differential 300 mV step.
+     - high
+     - Half the first-stage current, the reference at 0.36 of the supply,
+       pair A longer (note 15). Least tail margin 47.7 mV at ss_cold.
+     - row headroom; own row tail_margin_mismatch (23.9 mV, least of 30
+       samples at ss_cold); row step_dead_time
+   * - N4
+     - ref_op ran in no row, so the check that rhigh makes thermal noise
+       in .noise ran nowhere.
+     - low
+     - ref_op has its own row on the ratio of rhigh band noise to that of
+       a plain resistor.
+     - own row rhigh_thermal_noise (1.00 at every corner)
+   * - N5
+     - channel_step ran at tt and ss_cold only, and power-up was not
+       measured.
+     - medium
+     - The step configuration runs every locked corner, and power-up
+       settling has a bench of its own.
+     - rows step_dead_time and power_up_time of stride_step; the full step
+       set by `make step`, recorded in doc/records/step.txt
+   * - N6
+     - The pseudo-resistors and their bias are sg13_hv devices, against the
+       specification's sg13_lv devices, after two attempts.
+     - medium
+     - A third attempt, a stack of zero-Vgs sg13_lv devices, spreads 3500
+       times over the corners (note 18). The departure stays listed.
+     - signoff/pending, lv_devices
