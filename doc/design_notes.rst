@@ -198,9 +198,10 @@ on the extracted OTA.
 
 The noise row asks for 10 uVrms from 1 Hz to 1 kHz, and the channel gives
 139 to 158 uVrms, almost all of it flicker noise of the input pairs. The
-figures below are from hand-run channel_op decks with 0 V sources between
-the feedback networks and the OTA inputs, on the schematic with the final
-sizes, at the OTA's own gate and drain voltages. Each input node carries
+gate currents below are from `signoff sim` runs of channel_op on a working
+copy with 0 V sources between the feedback networks and the OTA inputs, on
+the schematic with the final sizes, so at the OTA's own gate and drain
+voltages. Each input node carries
 1.34 um of gate width and 0.49 um2 of gate area (two 0.22/0.5 um units and
 three 0.3/0.3 um units).
 
@@ -220,23 +221,26 @@ and the flicker noise of the node's devices.
    * - tt
      - 142 / 171
      - 1.80
-     - 3.3
+     - 3.4
      - 141
    * - ss_cold
      - 59 / 73
      - 0.97
-     - 2.1
+     - 2.2
      - 139
    * - ss_hot
      - 68 / 74
      - 0.86
-     - 2.2
+     - 2.3
      - 158
    * - ff_hot
-     - 90 / 69
+     - 97 / 78
      - 1.04
-     - 2.3
-     - 145
+     - 2.5
+     - 147
+
+The channel noise column is from the stride run of 2026-12-25 with the
+extracted OTA, whose gate current is lower (note 17).
 
 The gate current flows out of the gate, mostly by gate-to-source overlap
 tunnelling (about 160 fA per um of width at tt, nearly independent of Vsg).
