@@ -30,6 +30,7 @@ Xota  vdd  0 gp gn pb pc nc out      stride_ota
 * start Newton near the leakage-raised input level
 .nodeset v(gp)={0.42*vdd} v(gn)={0.42*vdd} v(out)={0.36*vdd}
 + v(xota.ta)={0.83*vdd} v(xota.tb)={0.83*vdd} v(xota.tc)={0.83*vdd}
++ v(xota.o1)={0.55*vdd} v(xota.x)={0.27*vdd} v(xota.d1)={0.27*vdd}
 Vprb  out  fb   dc 0 ac 1
 Iprb  0    out  dc 0 ac 0
 CL    out  0    {cload}

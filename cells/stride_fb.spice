@@ -5,12 +5,17 @@
 .subckt stride_fb in g f vdd vss bp bn
 
 * --- Capacitors -------------------------------------------------------------
-* Top plates face g, so the bottom-plate parasitics land on in and f.
-XCin1  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter, MIM.g caps a plate at 5625 um2
-XCin2  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter
-XCin3  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter
-XCin4  g   in   cap_cmim  w=50e-6     l=50e-6      ; Cin quarter, 15.03 pF in all
-XCf    g   f    cap_cmim  w=14.09e-6  l=14.09e-6   ; Cf 300 fF, Cin/Cf = 50.1
+* Top plates face g, so the bottom-plate parasitics land on in and f. Cf is
+* 600 fF rather than 300 fF so that the inputs' gate current, which the
+* pseudo-resistor carries, keeps the high-pass corner under 1.8 Hz at ff
+* with wcs passives at 0 C. Cin stays four plates, because every plate puts
+* the kit's 55 mohm top-plate resistor on g, and eight of them kept up to 8
+* of 30 mismatch samples from an operating point.
+XCin1  g   in   cap_cmim  w=70.7e-6     l=70.7e-6    ; Cin quarter, MIM.g caps a plate at 5625 um2
+XCin2  g   in   cap_cmim  w=70.7e-6     l=70.7e-6    ; Cin quarter
+XCin3  g   in   cap_cmim  w=70.7e-6     l=70.7e-6    ; Cin quarter
+XCin4  g   in   cap_cmim  w=70.7e-6     l=70.7e-6    ; Cin quarter, 30.04 pF in all
+XCf    g   f    cap_cmim  w=19.95e-6    l=19.95e-6   ; Cf 600 fF, Cin/Cf = 50.0
 
 * --- Pseudo-resistor --------------------------------------------------------
 * Thick oxide, because the lv oxide tunnels tens of fA into g at ff_hot and
@@ -23,8 +28,8 @@ XMp    g   bp   f   f     sg13_hv_pmos  w=0.3u  l=10u   ; pulls g down after a p
 * --- Layout parasitic estimates ---------------------------------------------
 * Remove when the extracted netlist is used. Metal5 plates with 0.6 um margin
 * at 11.6 aF/um2, the series stack of the specification's area capacitances.
-Cpar_in  in  vss  122f    ; Cin bottom plates, 4 x 51.2 x 51.2 um
-Cpar_f   f   vss  2.7f    ; Cf bottom plate, 15.3 x 15.3 um
+Cpar_in  in  vss  240f    ; Cin bottom plates, 4 x 71.9 x 71.9 um
+Cpar_f   f   vss  4.8f    ; Cf bottom plate, 21.2 x 21.2 um
 Cpar_g   g   vss  20f     ; wire load at g
 
 .ends stride_fb

@@ -338,5 +338,56 @@ probes of channel_op and channel_step found nothing once the drawn OTA was
 simulated. The benches now read the saturation voltages from copies of the
 margin devices in benches/ota_probes.inc, driven through E sources from the
 channel's own nodes. With the extracted OTA, one mismatch sample of 30 at
-ss_cold then had no operating point. A node set on the three tail nodes
-(0.83 of the supply) brings every sample to convergence.
+ss_cold then had no operating point. A node set on the three tail nodes,
+o1, x and d1 brings every sample to convergence.
+
+20 High-pass corner at the ff, cold crossing
+============================================
+
+At the crossing of ff transistors with wcs passives at 0 C the high-pass
+corner was 2.75 Hz with the schematic OTA (2.68 Hz in the first crossings
+run), over the 2 Hz of the row highpass. Cold ff devices tunnel about twice
+their ff_hot current into inn (206 fA against 78 fA with the extracted
+OTA), because the gate current of a unit grows with its drain voltage and
+the inn drains (t1) sit higher there. Only the inverting node's current
+sets the corner, since the non-inverting node sees Cin and not Cf.
+The variants below were each run with channel_ac at the crossing
+(`signoff sim --schematic` of the crossings configuration) and channel_op
+at ff_hot and ss_cold with 30 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - High-pass corner, ff with wcs passives at 0 C (Hz)
+     - Other effect
+   * - level shifter Mx 6 um wide
+     - 2.54
+     - output 31 mV above ref at ff_hot, 83 mV in the worst sample
+   * - Mx 20 um wide
+     - 2.05
+     - output 89 mV above ref at ff_hot
+   * - input units 0.2 um wide, pair A 0.15/0.5 um
+     - 1.99
+     - least tail margin at ss_cold 2.4 mV over 30 samples
+   * - input units 0.25 um wide and Mx 6 um
+     - 2.19
+     - output 27 mV above ref at ff_hot
+   * - Cin 22.5 pF, Cf 450 fF
+     - 1.81
+     -
+   * - Cin 22.5 pF, Cf 450 fF and Mx 6 um
+     - 1.69
+     - no operating point in channel_ac at ss_cold
+   * - Cin 30 pF, Cf 600 fF (kept)
+     - 1.38
+     - step dead time at ss_cold from 1.20 to 2.38 s
+
+Cin and Cf are now 30 pF and 600 fF, the same gain, half the high-pass
+corner for a given current, and half the shot noise of that current at the
+input. The input capacitors take about 20000 um2 more of MIM for each input.
+Cin first took eight 50 um plates, which put eight of the kit's 55 mohm
+top-plate resistors on g, and up to 8 of 30 mismatch samples at ss_cold
+found no operating point. Four 70.7 um plates, under the 5625 um2 that
+MIM.g allows a plate, converge in every sample.
+The figures of note 16 were taken with Cin = 15 pF and Cf = 300 fF.
