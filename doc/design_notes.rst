@@ -188,10 +188,10 @@ the OTA keeps its unity-gain frequency at half the first-stage
 transconductance. The reference at 0.36 had failed at ss_hot with 100 nA
 tails (note 13), but converges at every corner with 50 nA tails.
 
-The least tail margin is now 47.7 mV at ss_cold, and 23.9 mV over the 30
+The least tail margin is now 48.2 mV at ss_cold, and 22.8 mV over the 30
 mismatch samples there (own row tail_margin_mismatch). Power falls from
-0.92 to 0.77 uW at tt. The figures are from the stride run of 2026-12-25
-on the extracted OTA.
+0.92 to 0.77 uW at tt. The figures are from the last stride run of
+2026-12-25 on the extracted OTA, with the input capacitors of note 20.
 
 16 Gate current against the noise row
 =====================================
@@ -296,8 +296,8 @@ the first-stage current, the reference at 0.36 of the supply). It raised
 the input room, as intended, and left the noise where the analysis puts it
 (149 uVrms before, 141 after at tt, extracted OTA), because flicker noise
 does not depend on the current and the gate current hardly does. The row
-stays open with 139.1 to 158.0 uVrms over the corners (stride run of
-2026-12-25, extracted OTA).
+stays open with 139.0 to 157.8 uVrms over the corners (last stride run of
+2026-12-25, extracted OTA, with the input capacitors of note 20).
 
 17 Gate current of the extracted OTA
 ====================================

@@ -132,26 +132,27 @@ run is named.
      - Analysis and attempts 2 and 3 in design failure note 16. The gate
        current of sg13_lv inputs large enough for 10 uVrms would put the
        high-pass corner at hundreds of hertz, so the row is out of reach in
-       this structure. The kept sizing (pair A 0.22/0.5 um) gives 139.1 to
-       158.0 uVrms.
+       this structure. The kept sizing (pair A 0.22/0.5 um) gives 139.0 to
+       157.8 uVrms.
      - row noise, open in signoff/pending with its best figure
    * - N2
      - f_low was 1.986 Hz at tt against 2 Hz, and fb_rpr judged the
        pseudo-resistance at zero current, a point the channel never holds.
      - high
-     - Note 15 (less lift of the inputs, pair A longer). The rows rpr_min
-       and rpr_max were removed, because the pseudo-resistors carry the
-       gate current in the channel. fb_rpr still prints the zero-current
-       figure.
-     - own row highpass_margin (at most 1.8 Hz) at every corner, 1.371 Hz
-       at tt (1.80 Hz on the schematic OTA, note 17); the crossings run
+     - Notes 15 and 20 (less lift of the inputs, pair A longer, Cin and Cf
+       doubled). The rows rpr_min and rpr_max were removed, because the
+       pseudo-resistors carry the gate current in the channel. fb_rpr still
+       prints the zero-current figure.
+     - own row highpass_margin (at most 1.8 Hz) at every corner, 0.680 Hz
+       at tt (0.91 Hz on the schematic OTA, note 17); the crossings run,
+       1.37 Hz at its worst crossing on the schematic OTA
    * - N3
      - The tails had 3.2 mV of margin at ss_cold and sat 93 mV inside
        triode for 9.8 s after a differential 300 mV step.
      - high
      - Half the first-stage current, the reference at 0.36 of the supply,
-       pair A longer (note 15). Least tail margin 47.7 mV at ss_cold.
-     - row headroom; own row tail_margin_mismatch (23.9 mV, least of 30
+       pair A longer (note 15). Least tail margin 48.2 mV at ss_cold.
+     - row headroom; own row tail_margin_mismatch (22.8 mV, least of 30
        samples at ss_cold); row step_dead_time
    * - N4
      - ref_op ran in no row, so the check that rhigh makes thermal noise

@@ -54,25 +54,25 @@ netlists and layout.
 
 | Row | Limit | Worst | Where | Range | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| gain | 33 to 34.5 dB | 33.95 dB | ss_cold | 33.89 to 33.95 dB | met | extracted OTA | stride run, channel_ac |
-| bandwidth | at least 1 kHz | 2563 Hz | ss_hot | 2563 to 3138 Hz | met | extracted OTA | stride run, channel_ac |
-| bandwidth_stretch | at least 2 kHz | 2563 Hz | ss_hot | 2563 to 3138 Hz | met (stretch) | extracted OTA | stride run, channel_ac |
-| highpass | at most 2 Hz | 1.371 Hz | tt | 0.694 to 1.371 Hz | met | extracted OTA | stride run, channel_ac |
-| highpass_margin (own row) | at most 1.8 Hz | 1.371 Hz | tt | 0.694 to 1.371 Hz | met | extracted OTA | stride run, channel_ac |
-| noise, 1 Hz to 1 kHz | at most 10 uVrms | 158.0 uVrms | ss_hot | 139.1 to 158.0 uVrms | missed, out of reach (pending) | extracted OTA | stride run, channel_noise |
-| noise_stretch | at most 5 uVrms | 158.0 uVrms | ss_hot | 139.1 to 158.0 uVrms | missed (stretch) | extracted OTA | stride run, channel_noise |
+| gain | 33 to 34.5 dB | 33.94 dB | tt | 33.88 to 33.94 dB | met | extracted OTA | stride run, channel_ac |
+| bandwidth | at least 1 kHz | 2566 Hz | ss_hot | 2566 to 3143 Hz | met | extracted OTA | stride run, channel_ac |
+| bandwidth_stretch | at least 2 kHz | 2566 Hz | ss_hot | 2566 to 3143 Hz | met (stretch) | extracted OTA | stride run, channel_ac |
+| highpass | at most 2 Hz | 0.680 Hz | tt | 0.347 to 0.680 Hz | met | extracted OTA | stride run, channel_ac |
+| highpass_margin (own row) | at most 1.8 Hz | 0.680 Hz | tt | 0.347 to 0.680 Hz | met | extracted OTA | stride run, channel_ac |
+| noise, 1 Hz to 1 kHz | at most 10 uVrms | 157.8 uVrms | ss_hot | 139.0 to 157.8 uVrms | missed, out of reach (pending) | extracted OTA | stride run, channel_noise |
+| noise_stretch | at most 5 uVrms | 157.8 uVrms | ss_hot | 139.0 to 157.8 uVrms | missed (stretch) | extracted OTA | stride run, channel_noise |
 | ota_phase_margin, 2 to 10 pF | at least 45 deg | 100.6 deg | ff_hot, 10 pF | 100.6 to 111.2 deg | met | extracted OTA | stride run, ota_loop |
 | ota_phase_margin_mismatch | at least 45 deg | 98.2 deg | ff_hot, 10 pF, sample 13 | 98.2 to 113.0 deg | met | extracted OTA | stride run, ota_loop |
 | ota_drawn_phase_margin (own row), 10 pF | at least 45 deg | 100.2 deg | ff_hot | 100.2 to 104.5 deg | met | extracted OTA, bias from kit devices in the bench | OTA run, ota_drawn_loop |
 | loop_phase_margin, 2 to 10 pF | at least 45 deg | 90.4 deg | ff_hot, 10 pF | 90.4 to 91.0 deg | met | extracted OTA | stride run, channel_loop |
-| output_level | -100 to 100 mV | 11.8 mV | ff_hot | -8.2 to 11.8 mV | met | extracted OTA | stride run, channel_op |
-| output_level_mismatch | -100 to 100 mV | 46.3 mV | ff_hot, sample 19 | -23.9 to 46.3 mV | met | extracted OTA | stride run, channel_op |
+| output_level | -100 to 100 mV | -10.0 mV | tt | -10.0 to 8.1 mV | met | extracted OTA | stride run, channel_op |
+| output_level_mismatch | -100 to 100 mV | 45.0 mV | ff_hot, sample 19 | -24.6 to 45.0 mV | met | extracted OTA | stride run, channel_op |
 | reference_ratio | 0.35 to 0.5 | 0.360 | | 0.360 | met | schematic | stride run, channel_op |
 | headroom (saturation margin) | at least 0 mV | 29.5 mV | ff_hot | 29.5 to 90.4 mV | met | extracted OTA | stride run, channel_op |
-| tail_margin_mismatch (own row) | at least 0 mV | 23.9 mV | ss_cold, sample 21 | 23.9 to 59.9 mV | met | extracted OTA | stride run, channel_op |
+| tail_margin_mismatch (own row) | at least 0 mV | 22.8 mV | ss_cold, sample 21 | 22.8 to 60.8 mV | met | extracted OTA | stride run, channel_op |
 | power, tt | at most 1.5 uW | 0.772 uW | tt | | met | extracted OTA | stride run, channel_tran |
-| function (100 Hz sine) | 33 to 34.5 dB | 33.92 dB | ff_hot | 33.85 to 33.92 dB | met | extracted OTA | stride run, channel_tran |
-| function_ecg, tt | 33 to 34.5 dB | 33.45 dB | tt | | met | extracted OTA | stride run, channel_ecg |
+| function (100 Hz sine) | 33 to 34.5 dB | 33.92 dB | ff_hot | 33.86 to 33.92 dB | met | extracted OTA | stride run, channel_tran |
+| function_ecg, tt | 33 to 34.5 dB | 33.67 dB | tt | | met | extracted OTA | stride run, channel_ecg |
 | model_agreement | at most 15% | not measured | | | pending, model not built | | |
 | leakage_offset (own row) | -10 to 10 mV | -0.66 mV | ss_hot | -0.66 to -0.05 mV | met | schematic | stride run, fb_rpr |
 | rhigh_thermal_noise (own row) | 0.9 to 1.1 | 1.00 | | 1.00 | met | schematic | stride run, ref_op |
@@ -84,8 +84,9 @@ its layout passes the project's own LU.b and wide-metal spacing checks
 The extracted OTA draws about a quarter less gate current than the
 schematic, because Magic's netlist sets the kit's post-layout flag, which
 shortens the overlap length and with it the overlap tunnelling (design
-failure notes, note 17). The high-pass corner with the schematic OTA,
-1.80 Hz at tt, is the design figure, and it still meets the own row's
+failure notes, note 17). The high-pass corner with the schematic OTA is
+therefore the design figure: 0.91 Hz at tt, and 1.37 Hz at the worst
+crossing (ff transistors with wcs passives at 0 C), against the own row's
 1.8 Hz.
 
 Rows not met, and parts of the specification not built yet, stand in
