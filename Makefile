@@ -7,7 +7,7 @@ CONFIG   := signoff/stride.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup test tt layout rules layout-png signoff step clean
+.PHONY: setup test tt layout rules layout-png signoff step crossings mismatch clean
 
 # ----------------------------------------------------------------------------
 # set-up, Python packages the scripts and tests import
@@ -49,8 +49,20 @@ signoff: setup rules
 	signoff run signoff/stride_ota.toml
 	signoff run signoff/stride_step.toml
 
-step: setup
-	signoff run signoff/stride_step.toml
+# ----------------------------------------------------------------------------
+# runs outside CI, each recorded in doc/records with its failures
+# ----------------------------------------------------------------------------
+step: setup layout
+	-signoff run verify/step.toml
+	$(PYTHON) scripts/record_runs.py verify/step.toml doc/records/step.txt
+
+crossings: setup layout
+	-signoff run verify/crossings.toml
+	$(PYTHON) scripts/record_runs.py verify/crossings.toml doc/records/crossings.txt
+
+mismatch: setup layout
+	-signoff run verify/mismatch.toml
+	$(PYTHON) scripts/record_runs.py verify/mismatch.toml doc/records/mismatch.txt
 
 clean:
 	rm -rf build .pytest_cache

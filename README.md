@@ -49,8 +49,9 @@ matched) inside the schematic channel, whose other blocks have estimated
 wire loads. Every figure below is the worst over the corners tt, ss_cold,
 ss_hot and ff_hot unless a corner is named. The last column names the run:
 "stride run" is `signoff run signoff/stride.toml` and "OTA run" is
-`signoff run signoff/stride_ota.toml`, both of 2026-12-25 on the committed
-netlists and layout.
+`signoff run signoff/stride_ota.toml` and "step run" is `signoff run
+signoff/stride_step.toml`, all of 2026-12-25 on the committed netlists and
+layout.
 
 | Row | Limit | Worst | Where | Range | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -76,6 +77,9 @@ netlists and layout.
 | model_agreement | at most 15% | not measured | | | pending, model not built | | |
 | leakage_offset (own row) | -10 to 10 mV | -0.66 mV | ss_hot | -0.66 to -0.05 mV | met | schematic | stride run, fb_rpr |
 | rhigh_thermal_noise (own row) | 0.9 to 1.1 | 1.00 | | 1.00 | met | schematic | stride run, ref_op |
+| step_dead_time (own row), +300 mV on both electrodes | at most 10 s | 2.42 s | ss_cold | 0.017 s (tt) to 2.42 s | met | extracted OTA | step run, channel_step |
+| step_dead_time_ff_hot (own row), -300 mV on both electrodes | at most 10 s | 0.056 s | ff_hot | | met | extracted OTA | step run, channel_step |
+| power_up_time (own row) | at most 10 s | 2.91 s | ss_cold | 2.8 us (ff_hot) to 2.91 s | met | extracted OTA | step run, channel_powerup |
 
 The drawn OTA covers 8571 um2 with zero DRC errors and an LVS match, and
 its layout passes the project's own LU.b and wide-metal spacing checks
@@ -88,6 +92,13 @@ failure notes, note 17). The high-pass corner with the schematic OTA is
 therefore the design figure: 0.91 Hz at tt, and 1.37 Hz at the worst
 crossing (ff transistors with wcs passives at 0 C), against the own row's
 1.8 Hz.
+
+CI runs only the longest electrode-step case of each corner. All nine
+cases at every corner (`make step`), the shortest bench of each block at the
+crossings (`make crossings`) and ota_loop and channel_op at 200 mismatch
+samples at ss_cold and ff_hot (`make mismatch`) run outside CI, and each
+writes its results, failures too, to doc/records through
+scripts/record_runs.py.
 
 Rows not met, and parts of the specification not built yet, stand in
 signoff/pending, which CI prints. The noise row is out of reach with
@@ -125,6 +136,7 @@ The files of the project are listed below.
 | benches/ | ngspice testbenches, printing `name = value` figures |
 | scripts/ | measurement scripts run after the benches, and the ECG record generator |
 | tests/ | pytest cases of the scripts and the layout rule checks, and the planted layout fault |
+| verify/ | configurations run outside CI: the full step set, the crossings and the 200-sample mismatch runs |
 | signoff/ | the configuration, the locked limits and the pending list |
 | layout/ | the OTA's layout script, the project's own layout rule checks and the picture generator |
-| doc/ | the design review record, the design failure notes and the layout picture |
+| doc/ | the design review record, the design failure notes, the layout picture and the records of the runs outside CI |
