@@ -169,8 +169,9 @@ run is named.
        settling has a bench of its own.
      - rows step_dead_time, step_dead_time_ff_hot and power_up_time of
        stride_step at every corner (2.42 s and 2.91 s at worst, at
-       ss_cold); the full step set by `make step`, which is not recorded
-       yet and stands in signoff/pending (step_set)
+       ss_cold); the full step set by `make step`, recorded in
+       doc/records/step.txt with four cases that give no figure, which
+       stand in signoff/pending (step_set)
    * - N6
      - The pseudo-resistors and their bias are sg13_hv devices, against the
        specification's sg13_lv devices, after two attempts.

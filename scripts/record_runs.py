@@ -7,6 +7,7 @@ import argparse
 import csv
 import datetime
 import json
+import re
 import statistics
 import sys
 import tomllib
@@ -15,6 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LISTED = 24
+TROUBLE = re.compile(r"timestep too small|could not be simulated|simulation\(s\) aborted", re.IGNORECASE)
 
 
 def stop(message):
@@ -47,7 +49,26 @@ def load_run(config):
                 values[line["row"]].append(line)
     finished = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime,
                                                datetime.timezone.utc)
-    return settings, report, values, finished
+    return settings, report, values, finished, folder
+
+
+def run_lines(folder, row):
+    # A row with a run that gave no value has no table values, so each run
+    # folder of its bench is read for what its own logs printed
+    bench, _, name = row["figure"].partition(".")
+    pattern = re.compile(rf"^{re.escape(name)} = (\S+)$", re.MULTILINE)
+    found, missing = [], []
+    for run in sorted((folder / "spec" / bench).glob("*/")):
+        texts = [path.read_text(errors="replace") for path in (run / "run.log", run / "post.log")
+                 if path.exists()]
+        numbers = [match for text in texts for match in pattern.findall(text)]
+        trouble = [line.strip() for text in texts for line in text.splitlines() if TROUBLE.search(line)]
+        if numbers and not trouble:
+            found.append({"where": run.name, "value": numbers[-1], "unit": row.get("unit", "")})
+            continue
+        missing.append(f"    {run.name:<40} {'no value':>14}   "
+                       f"{trouble[0][:120] if trouble else 'no error line in its logs'}")
+    return value_lines(row, found) + missing
 
 
 # ---------------------------------------------------------------------------
@@ -100,7 +121,7 @@ def value_lines(row, lines):
     return out
 
 
-def record(config, settings, report, values, finished):
+def record(config, settings, report, values, finished, folder):
     spec = report["checks"].get("spec", {})
     items = {item["name"]: item for item in spec.get("items", [])}
     drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
@@ -137,8 +158,12 @@ def record(config, settings, report, values, finished):
     for row in settings.get("spec", []):
         item = items.get(row["name"], {"status": "not reported", "text": ""})
         lines += ["", f"  {row['name']}: {item['status']}, {limit_text(row)}",
-                  f"    {row.get('about', '')}", f"    {item['text']}"]
-        lines += value_lines(row, values.get(row["name"], []))
+                  f"    {row.get('about', '')}"]
+        lines += [f"    {item['text']}"] if item["text"] else []
+        if values.get(row["name"]):
+            lines += value_lines(row, values[row["name"]])
+        elif item["status"] in ("error", "not reported"):
+            lines += ["    run folders, because the row has no table values:"] + run_lines(folder, row)
     notes = sorted(set(spec.get("notes", [])))
     if notes:
         lines += ["", "Notes"] + [f"    {note}" for note in notes]
@@ -151,8 +176,8 @@ def main():
     parser.add_argument("output", help="record to write")
     args = parser.parse_args()
 
-    settings, report, values, finished = load_run(ROOT / args.config)
-    Path(args.output).write_text(record(args.config, settings, report, values, finished))
+    settings, report, values, finished, folder = load_run(ROOT / args.config)
+    Path(args.output).write_text(record(args.config, settings, report, values, finished, folder))
     print(f"{args.output}: {report['verdict']}")
     return 0 if report["verdict"] == "PASS" else 1
 
