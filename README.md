@@ -77,7 +77,8 @@ layout.
 | model_agreement | at most 15% | not measured | | | pending, model not built | | |
 | leakage_offset (own row) | -10 to 10 mV | -0.66 mV | ss_hot | -0.66 to -0.05 mV | met | schematic | stride run, fb_rpr |
 | rhigh_thermal_noise (own row) | 0.9 to 1.1 | 1.00 | | 1.00 | met | schematic | stride run, ref_op |
-| step_dead_time (own row), +300 mV on both electrodes | at most 10 s | 2.42 s | ss_cold | 0.017 s (tt) to 2.42 s | met | extracted OTA | step run, channel_step |
+| step_dead_time (own row), +300 mV on both electrodes, ss_cold and ss_hot | at most 10 s | 2.42 s | ss_cold | 1.60 s (ss_hot) to 2.42 s | met | extracted OTA | step run, channel_step |
+| step_dead_time_tt (own row), -300 mV on inp and +300 mV on inn | at most 10 s | 0.022 s | tt | | met | extracted OTA | full step set (make step), channel_step |
 | step_dead_time_ff_hot (own row), -300 mV on both electrodes | at most 10 s | 0.056 s | ff_hot | | met | extracted OTA | step run, channel_step |
 | power_up_time (own row) | at most 10 s | 2.91 s | ss_cold | 2.8 us (ff_hot) to 2.91 s | met | extracted OTA | step run, channel_powerup |
 
