@@ -29,7 +29,7 @@ XMp    g   bp   f   f     sg13_hv_pmos  w=0.3u  l=10u   ; pulls g down after a p
 * Remove when the extracted netlist is used. Metal5 plates with 0.6 um margin
 * at 11.6 aF/um2, the series stack of the specification's area capacitances.
 Cpar_in  in  vss  240f    ; Cin bottom plates, 4 x 71.9 x 71.9 um
-Cpar_f   f   vss  4.8f    ; Cf bottom plate, 21.2 x 21.2 um
+Cpar_f   f   vss  5.2f    ; Cf bottom plate, 21.2 x 21.2 um
 Cpar_g   g   vss  20f     ; wire load at g
 
 .ends stride_fb

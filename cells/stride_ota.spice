@@ -4,7 +4,7 @@
 * Each pair has its own single tail and its own n-well tied to that tail.
 * Pair A is balanced and lands on o1. Pair B (inp small, inn large) lands its
 * inp half on o1, pair C (inp large, inn small) lands its inp half on x, so
-* the direct share is (50 + 33) / 150 = 0.56 and the standing currents of
+* the direct share is (25 + 17) / 75 = 0.56 and the standing currents of
 * the two unbalanced pairs cancel in the mirror.
 *
 * The input side of the mirror is a plain diode. nc is a replica stack that

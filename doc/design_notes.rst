@@ -335,11 +335,18 @@ stays listed.
 
 Magic names the extracted devices by finger (X0 to X90), so the device
 probes of channel_op and channel_step found nothing once the drawn OTA was
-simulated. The benches now read the saturation voltages from copies of the
+simulated. channel_op now reads the saturation voltages from copies of the
 margin devices in benches/ota_probes.inc, driven through E sources from the
 channel's own nodes. With the extracted OTA, one mismatch sample of 30 at
 ss_cold then had no operating point. A node set on the three tail nodes,
-o1, x and d1 brings every sample to convergence.
+o1, x and d1 brings every sample to convergence. In channel_step the same
+copies, with abstol at 0.1 fA, left the operating point unsolved at ss_cold
+and ff_hot, so that bench takes the tails' saturation voltage as 4 UT, the
+model's Vdsat in weak inversion (93.7 mV against 94.1 mV at ss_cold).
+
+fb_rpr also lost its operating point at every corner when the reference
+moved to 0.36 of the supply, because its ground was still held at 0.38 of
+the supply below vss. The ground now sits at the new reference level.
 
 20 High-pass corner at the ff, cold crossing
 ============================================

@@ -45,27 +45,29 @@ Figures quoted here are from the schematic at the named corner.
    * - R3
      - A cascoded tail has no room at ss_cold.
      - high
-     - Single long tails (20/2 um, ten fingers of the bias unit, 100 nA),
-       reference at 0.38 VDD.
-     - row headroom at ss_cold
+     - Single long tails (10/2 um, five fingers of the bias unit, 50 nA),
+       reference at 0.36 VDD (N3).
+     - row headroom at ss_cold; own row tail_margin_mismatch
    * - R4
      - A 300 mV electrode step starves the tails until the pseudo-resistor
        discharges the input, and no bench saw it.
      - high
      - channel_step applies the step on each electrode and on both, in both
        signs, and prints the dead time and the least tail margin.
-     - row step_dead_time of stride_step at tt and ss_cold (see S1); ss_hot
-       and ff_hot are not run and are listed
+     - rows step_dead_time, step_dead_time_tt and step_dead_time_ff_hot
+       of stride_step at every corner (see S1 and N5)
    * - R5
      - The high-pass floor ignored the bcs capacitor.
      - high
-     - Cf 300 fF, Cin 15 pF, Rpr of at least 500 Gohm at ff_hot.
-     - row highpass at ff_hot, row rpr_min at every corner (fb_rpr)
+     - Cf 600 fF and Cin 30 pF (design failure notes, note 20), the
+       high-pass corner judged with the inputs' gate current in place.
+     - rows highpass and highpass_margin at every corner; the crossings
+       run, whose passive crossings include bcs capacitors
    * - R6
      - Pseudo-resistor noise was under-budgeted by 2.5 times.
      - medium
-     - Cin 15 pF and Rpr of at least 500 Gohm at ff_hot. channel_noise prints
-       the pseudo-resistor term as its own figure.
+     - Cin 30 pF and Rpr near 1 Tohm at ff_hot (fb_rpr). channel_noise
+       prints the pseudo-resistor term as its own figure.
      - row noise at ff_hot, figure channel_noise.feedback_uvrms
    * - R7
      - The mirror's output device always feeds the signal into x, so a
@@ -78,7 +80,7 @@ Figures quoted here are from the schematic at the named corner.
        transconductance while the noise stays.
      - medium
      - Every pair lands with the sign of the direct path (inp devices on o1
-       or x, inn devices on the mirror's diode).
+       or x, inn devices on t1, one diode above the mirror's diode).
      - row noise; the pair-ratio sweep of the compensation report is not
        built
    * - R9
