@@ -7,7 +7,7 @@ CONFIG   := signoff/stride.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup test tt layout rules layout-png signoff step crossings mismatch clean
+.PHONY: setup test tt layout rules layout-png model signoff plots step crossings mismatch model-records compensation clean
 
 # ----------------------------------------------------------------------------
 # set-up, Python packages the scripts and tests import
@@ -42,9 +42,18 @@ layout-png: layout
 	$(PYTHON) layout/layout_png.py build/gds/stride_ota.gds --output doc/figures/stride_ota_layout.png
 
 # ----------------------------------------------------------------------------
+# channel model, compiled from Verilog-A
+# ----------------------------------------------------------------------------
+model: build/models/stride_channel.osdi
+
+build/models/stride_channel.osdi: models/stride_channel.va
+	mkdir -p build/models
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # full sign-off, as CI runs it, and the electrode-step configuration alone
 # ----------------------------------------------------------------------------
-signoff: setup rules
+signoff: setup rules model
 	signoff run $(CONFIG)
 	signoff run signoff/stride_ota.toml
 	signoff run signoff/stride_step.toml
@@ -63,6 +72,25 @@ crossings: setup layout
 mismatch: setup layout
 	-signoff run verify/mismatch.toml
 	$(PYTHON) scripts/record_runs.py verify/mismatch.toml doc/records/mismatch.txt
+
+model-records: setup layout model
+	-signoff run verify/model.toml
+	$(PYTHON) scripts/record_runs.py verify/model.toml doc/records/model.txt
+	$(PYTHON) scripts/compare_steps.py doc/records/step.txt doc/records/model.txt doc/records/step_comparison.txt
+
+compensation: setup layout
+	rm -rf build/compensation
+	-signoff sim verify/compensation.toml compensation --corner tt --schematic --out build/compensation/schematic -j 1
+	-signoff sim verify/compensation.toml compensation --corner tt --out build/compensation/extracted -j 1
+	-signoff sim verify/compensation.toml compensation --corner ss_cold,ss_hot,ff_hot --schematic --out build/compensation/corners -j 1
+	$(PYTHON) scripts/compensation_record.py build/compensation/schematic build/compensation/extracted build/compensation/corners doc/records/compensation.txt
+	$(PYTHON) scripts/compensation_plot.py build/compensation/schematic doc/figures
+
+# ----------------------------------------------------------------------------
+# datasheet curves from signoff sim runs, transistors and model
+# ----------------------------------------------------------------------------
+plots: setup layout model
+	$(PYTHON) scripts/datasheet_plots.py --simulate --runs build/plots --output doc/figures
 
 clean:
 	rm -rf build .pytest_cache

@@ -398,3 +398,49 @@ top-plate resistors on g, and up to 8 of 30 mismatch samples at ss_cold
 found no operating point. Four 70.7 um plates, under the 5625 um2 that
 MIM.g allows a plate, converge in every sample.
 The figures of note 16 were taken with Cin = 15 pF and Cf = 300 fF.
+
+21 Model dead time from its own tail law
+========================================
+
+The first model step record gave 8.47 s at ss_cold with +300 mV on both
+electrodes, against 2.42 s on transistors. The record took the tails as
+saturated while the model's fitted tail law kept 98% of its current, and
+that law, fitted to the follower's supply current over the whole fall, put
+the level 31 mV below where the transistor tails leave saturation (the
+inputs then decay through Tohm for seconds). The record now ends the dead
+time where the tails of the OTA follower sweep reach zero margin (the
+channel_step criterion, taken from the same block run), and gives 2.12 s.
+The tail law itself is fitted only over the part of the sweep where the
+follower still follows, because the points past the rail had first set the
+floor of the current and a slope of 155 mV.
+
+22 Model high-pass corner and negative steps
+============================================
+
+The model's high-pass corner is about twice the transistors' (1.40 Hz
+against 0.68 Hz at tt, 0.50 against 0.35 Hz at ss_hot; model_fit of the
+stride run), while the upper corner agrees within 1% at every corner. The
+operating points agree (gp 61.5 mV above ref in the model against 60.4 mV,
+gn 66 mV above out against 69 mV), and an AC run of stride_fb alone at 60 mV
+across gives 3.94 pS, the 254 Gohm that the fitted law gives. The cause of
+the lower corner in the channel has not been found. Two laws are fitted,
+one with g moving and one with f moving, because the pfet's body follows f,
+and both give the same corner. The model row model_highpass therefore
+judges a pessimistic figure.
+
+The step record agrees where it sets the row. With +300 mV on inp the model
+gives 2.12 s at ss_cold, 1.60 s at ss_hot and 0.017 s at tt, against 2.42,
+1.60 and 0.017 s on transistors. With -300 mV on inp it is 10 to 15 times
+slower than the transistors (0.35 against 0.025 s at ss_cold, 2.06 against
+0.19 s at ss_hot), and with -300 mV on both electrodes it shows no dead time
+where the transistors show up to 0.15 s. The side-by-side record is
+doc/records/step_comparison.txt.
+
+23 Slow operating points in the fit decks
+=========================================
+
+The first OTA fit deck took 2.5 minutes at tt, 25 to 35 s an analysis,
+because each analysis first ran itl1 = 20000 Newton iterations at the
+channel benches' setting before it fell back to gmin stepping. The fit
+decks use itl1 = 300 and converge through gmin stepping to the same point
+(gate currents equal to four digits) in 2.4 s an analysis.

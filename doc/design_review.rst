@@ -73,22 +73,27 @@ Figures quoted here are from the schematic at the named corner.
      - The mirror's output device always feeds the signal into x, so a
        right-half-plane zero through Cc is always present.
      - medium
-     - Direct share a = 0.56, above the floor of 0.3.
-     - rows ota_phase_margin and model_agreement (the model is not built)
+     - Direct share a = 0.56, above the floor of 0.3. The model carries a
+       left-half-plane and a right-half-plane zero, fitted from the OTA's
+       Tian loop gain at each corner.
+     - rows ota_phase_margin and model_agreement
    * - R8
      - Pairs landing on x with the opposite sign would lower the signal
        transconductance while the noise stays.
      - medium
      - Every pair lands with the sign of the direct path (inp devices on o1
        or x, inn devices on t1, one diode above the mirror's diode).
-     - row noise; the pair-ratio sweep of the compensation report is not
-       built
+     - row noise; the pair-ratio sweep of the compensation report
+       (``make compensation``)
    * - R9
      - A linear model of the pseudo-resistor cannot show step recovery.
      - medium
-     - The model is not built. Its pseudo-resistor law will be fitted from a
-       DC sweep of stride_fb.
-     - pending, model and model_fit
+     - The model fits an exponential law on each side of the pseudo-resistor
+       from DC sweeps of stride_fb to 350 mV, and carries the OTA's input
+       common-mode range and output range.
+     - the model's step record beside channel_step's
+       (``make model-records``, doc/records/step_comparison.txt), reported
+       beside the row model_agreement
    * - R10
      - The locked corners missed the lowest bandwidth corner.
      - low

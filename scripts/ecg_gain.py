@@ -47,22 +47,14 @@ def r_peaks(time, vin):
     return peaks
 
 
-def main():
-    parser = argparse.ArgumentParser(description="R-wave gain for an ECG record.")
-    parser.add_argument("file", help="wrdata file: time, vin, vout")
-    args = parser.parse_args()
-
-    path, _, data = read_wrdata(args.file, "time", COLUMNS, 3)
-    time, vin, vout = data[:, 0], data[:, 1], data[:, 2]
-    check_scale(path, time, strict=False)
-    if np.max(vin) <= np.median(vin):
-        fail(f"{path} input carries no R waves")
-
+def beat_gain(time, vin, vout, settle=None):
+    """Median R-wave gain over the beats after settle, and the beat count."""
+    settle = time[0] + SETTLE_S if settle is None else settle
     ratios = []
     for index in r_peaks(time, vin):
         instant = time[index]
         start = instant - BASELINE_S
-        if instant < time[0] + SETTLE_S or start < time[0] or instant + SEARCH_S > time[-1]:
+        if instant < settle or start < time[0] or instant + SEARCH_S > time[-1]:
             continue
         amplitude_in = vin[index] - mean_over(time, vin, start, start + BASELINE_LEN)
 
@@ -74,11 +66,25 @@ def main():
             ratios.append(amplitude_out / amplitude_in)
 
     if not ratios:
-        fail(f"no usable R wave after the first {SETTLE_S * 1e3:g} ms of {path}")
+        fail(f"no usable R wave after {settle:g} s")
     if np.median(ratios) <= 0:
-        fail(f"output of {path} shows no R waves")
-    print(f"gain_db = {20 * np.log10(np.median(ratios)):.6g}")
-    print(f"beats = {len(ratios)}")
+        fail("output shows no R waves")
+    return 20 * np.log10(np.median(ratios)), len(ratios)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="R-wave gain for an ECG record.")
+    parser.add_argument("file", help="wrdata file: time, vin, vout")
+    args = parser.parse_args()
+
+    path, _, data = read_wrdata(args.file, "time", COLUMNS, 3)
+    time, vin, vout = data[:, 0], data[:, 1], data[:, 2]
+    check_scale(path, time, strict=False)
+    if np.max(vin) <= np.median(vin):
+        fail(f"{path} input carries no R waves")
+    gain_db, beats = beat_gain(time, vin, vout)
+    print(f"gain_db = {gain_db:.6g}")
+    print(f"beats = {beats}")
 
 
 if __name__ == "__main__":

@@ -74,7 +74,8 @@ layout.
 | power, tt | at most 1.5 uW | 0.772 uW | tt | | met | extracted OTA | stride run, channel_tran |
 | function (100 Hz sine) | 33 to 34.5 dB | 33.92 dB | ff_hot | 33.86 to 33.92 dB | met | extracted OTA | stride run, channel_tran |
 | function_ecg, tt | 33 to 34.5 dB | 33.67 dB | tt | | met | extracted OTA | stride run, channel_ecg |
-| model_agreement | at most 15% | not measured | | | pending, model not built | | |
+| model_agreement | at most 15% | 0.98% | ff_hot | 0.76 to 0.98% | met | model against extracted OTA | stride run, model_fit |
+| model_highpass (own row) | at most 2 Hz | 1.40 Hz | tt | 0.50 to 1.40 Hz | met | model | stride run, model_fit |
 | leakage_offset (own row) | -10 to 10 mV | -0.66 mV | ss_hot | -0.66 to -0.05 mV | met | schematic | stride run, fb_rpr |
 | rhigh_thermal_noise (own row) | 0.9 to 1.1 | 1.00 | | 1.00 | met | schematic | stride run, ref_op |
 | step_dead_time (own row), +300 mV on both electrodes, ss_cold and ss_hot | at most 10 s | 2.42 s | ss_cold | 1.60 s (ss_hot) to 2.42 s | met | extracted OTA | step run, channel_step |
@@ -101,6 +102,33 @@ samples at ss_cold and ff_hot (`make mismatch`) run outside CI, and each
 writes its results, failures too, to doc/records through
 scripts/record_runs.py.
 
+The Verilog-A model of the channel (models/stride_channel.va, compiled by
+OpenVAF) is fitted at each corner from block runs of the OTA, the feedback
+network and the reference (scripts/model_fit.py, bench model_fit), and its
+closed-loop bandwidth is compared with the transistor channel in the same
+run. It carries the records too long for CI: the electrode step in both signs
+on each electrode and on both, at every corner, and 10 s of ECG with a
+300 mV offset step (`make model-records`, doc/records/model.txt, and the
+step dead times beside the transistor figures in
+doc/records/step_comparison.txt). Its high-pass corner is about twice the
+transistors' (design failure notes, note 22), so the own row model_highpass
+judges a pessimistic figure.
+
+Two circuit faults are planted in stride.toml, each a patch of
+tests/faults applied to a copy: Cf left at the first cut's 300 fF, caught by
+model_highpass through the fitted Cf, and the divider's legs swapped, caught
+by reference_ratio. The layout fault of stride_ota.toml is caught by LVS.
+
+The compensation report (doc/compensation.rst, `make compensation`) gives the
+pair ratio, reference level and Cc with sweeps of their effect, and a plain
+Miller OTA at equal current beside stride_ota. The datasheet
+(doc/datasheet.rst, curves by `make plots`) collects the figures of this
+table, the supply and common-mode rejection at 50 Hz and the model's records.
+
+The channel contains no logic, so the specification's logic bench, its
+OpenROAD flow with slack at the slow and fast corners, and a planted logic
+fault do not apply, and none is built.
+
 Rows not met, and parts of the specification not built yet, stand in
 signoff/pending, which CI prints. The noise row is out of reach with
 sg13_lv input gates DC-coupled to Tohm nodes (note 16), and the
@@ -119,11 +147,16 @@ make tt
 make test
 ```
 
-`make signoff` builds the drawn OTA, runs the project's own layout rules on
-it and then the whole sign-off, as CI does in .ci/run.
+`make signoff` builds the drawn OTA and the channel model, runs the
+project's own layout rules on the OTA and then the whole sign-off, as CI does
+in .ci/run. The runs outside CI are `make step`, `make crossings`, `make
+mismatch`, `make model-records` and `make compensation`, each recorded in
+doc/records, and `make plots` draws the datasheet's curves.
 
-The sign-off command `signoff` is a tool that the project needs, and it is
-installed on the machine, not in this repository. Its last line is the
+ngspice, KLayout and OpenVAF (`openvaf`, which compiles the model) must be
+installed with the IHP SG13G2 kit under PDK_ROOT, and .ci/run stops if one
+is missing. The sign-off command `signoff` is a tool that the project needs,
+and it is installed on the machine, not in this repository. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending, which CI prints.
 
@@ -133,11 +166,12 @@ The files of the project are listed below.
 
 | Path | Content |
 |---|---|
-| cells/ | one subcircuit a block |
-| benches/ | ngspice testbenches, printing `name = value` figures |
-| scripts/ | measurement scripts run after the benches, and the ECG record generator |
-| tests/ | pytest cases of the scripts and the layout rule checks, and the planted layout fault |
-| verify/ | configurations run outside CI: the full step set, the crossings and the 200-sample mismatch runs |
+| cells/ | one subcircuit a block, and the plain Miller OTA kept for comparison |
+| models/ | the Verilog-A model of the channel |
+| benches/ | ngspice testbenches, printing `name = value` figures, and in benches/model the block runs of the model fit and the model's own benches |
+| scripts/ | measurement scripts run after the benches, the model fit, the compensation sweeps, record and plot generators, and the ECG record generator |
+| tests/ | pytest cases of the scripts and the layout rule checks, and the planted circuit and layout faults |
+| verify/ | configurations run outside CI: the full step set, the crossings, the 200-sample mismatch runs, the model's records, the compensation sweeps and the datasheet's curves |
 | signoff/ | the configuration, the locked limits and the pending list |
 | layout/ | the OTA's layout script, the project's own layout rule checks and the picture generator |
-| doc/ | the design review record, the design failure notes, the layout picture and the records of the runs outside CI |
+| doc/ | the datasheet, the compensation report, the design review record, the design failure notes, the figures and the records of the runs outside CI |
