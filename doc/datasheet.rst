@@ -402,8 +402,9 @@ specification sets no limit on either figure.
 7 Typical curves
 ================
 
-Every curve below is made by ``make plots``, which runs ``signoff sim`` on
-verify/datasheet.toml into build/plots and draws the figures with
+Every curve below, and the model's curves of section 8, is made by ``make
+plots``, which runs ``signoff sim`` on verify/datasheet.toml and
+verify/model.toml into build/plots and draws the figures with
 scripts/datasheet_plots.py. Each caption names the bench, the corners and
 whether the OTA is extracted or schematic.
 
