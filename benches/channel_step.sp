@@ -2,10 +2,12 @@
 .include $ROOT/cells/stride_channel.spice
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
-* vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes. abstol is 0.1 fA
+* vntol 1 nV keeps Newton iterating on the 1 Tohm input nodes. abstol is 1 fA
 * because with the default 1 pA Newton accepted an unconverged point as the
-* output left the rail, and the dead time still moves by 0.15 s at 1 fA.
-.option gmin=1e-18 vntol=1e-9 itl1=20000 abstol=1e-16
+* output left the rail. At 0.1 fA the dead time moves by under 3 ms, but the
+* steps of two cases shrink to picoseconds, and trtol 1 keeps three ss_hot
+* cases from stopping with a time step too small at iref.
+.option gmin=1e-18 vntol=1e-9 itl1=20000 abstol=1e-15 trtol=1
 
 * ----------------------------------------------------------------------------
 * supply, reference current, body
@@ -58,7 +60,8 @@ let sats[2] = op1.sat_tail
 * ----------------------------------------------------------------------------
 * step record from the quiescent point
 * ----------------------------------------------------------------------------
-tran 1m 120 0 20m
+* 30 s covers three times the 10 s that the dead time may take
+tran 1m 30 0 20m
 let vout = v(out) - v(ref)
 let m_ta = v(vdd) - v(xdut.xota.ta) - const.sats[0]
 let m_tb = v(vdd) - v(xdut.xota.tb) - const.sats[1]

@@ -313,10 +313,10 @@ run signoff/stride_step.toml``.
      - 1.00
      - every corner
      - schematic, stride run, ref_op
-   * - step_dead_time, +300 mV on both electrodes
+   * - step_dead_time, +300 mV on inp with -300 or +300 mV on inn
      - at most 10 s
-     - 2.42 s
-     - ss_cold
+     - 2.41 s
+     - ss_cold, -300 mV on inn
      - extracted OTA, step run, channel_step
    * - power_up_time
      - at most 10 s
@@ -595,7 +595,7 @@ holds every case).
    * - ss_cold
      - +300 mV on inp, on both
      - 2.12
-     - 2.42
+     - 2.41
    * - ss_hot
      - -300 mV on inp with +300 mV on inn
      - 2.06
@@ -603,7 +603,7 @@ holds every case).
    * - ff_hot
      - -300 mV on inp with +300 mV on inn
      - 0.45
-     - 0.051
+     - 0.052
    * - tt
      - -300 mV on inp with +300 mV on inn
      - 0.28
@@ -613,8 +613,8 @@ The positive steps on inp, which set the longest transistor dead time at
 ss_cold and ss_hot, agree within 13%. Negative steps on inp recover 10 to 15
 times slower in the model than on transistors, so the model's dead times
 there are pessimistic (note 22). Every dead time is under 2.2 s in the
-model and under 2.5 s on transistors, where the transistor bench gives a
-figure (five of its 36 cases give none, as the pending list states).
+model and under 2.5 s on transistors (``make step``, doc/records/step.txt,
+every one of the 36 cases).
 
 In the ECG record the R-wave gain over the beats from 6 s to 10 s is 33.32 to
 33.50 dB over the corners, against 33.79 dB before the step at ss_cold, and

@@ -429,7 +429,7 @@ and both give the same corner. The model row model_highpass therefore
 judges a pessimistic figure.
 
 The step record agrees where it sets the row. With +300 mV on inp the model
-gives 2.12 s at ss_cold, 1.60 s at ss_hot and 0.017 s at tt, against 2.42,
+gives 2.12 s at ss_cold, 1.60 s at ss_hot and 0.017 s at tt, against 2.41,
 1.60 and 0.017 s on transistors. With -300 mV on inp it is 10 to 15 times
 slower than the transistors (0.35 against 0.025 s at ss_cold, 2.06 against
 0.19 s at ss_hot), and with -300 mV on both electrodes it shows no dead time
@@ -444,3 +444,20 @@ because each analysis first ran itl1 = 20000 Newton iterations at the
 channel benches' setting before it fell back to gmin stepping. The fit
 decks use itl1 = 300 and converge through gmin stepping to the same point
 (gate currents equal to four digits) in 2.4 s an analysis.
+
+24 Step cases without a figure
+==============================
+
+Five of the 36 cases of the full step set gave no dead time. With +300 mV on
+inn at ff_hot and tt, the time step stayed at picoseconds from the start of
+the transient and the runs did not finish in 30 minutes, and three ss_hot
+cases stopped with a time step too small at iref 6 to 14 ms after the step.
+Both came from abstol at 0.1 fA, which asks Newton for branch currents
+finer than double precision holds beside the nanoamperes of the bias. In
+hand-run decks, trtol 1 or 1 pF on iref each let the ss_hot cases finish
+but left the slow ones at microseconds after 10 minutes, and abstol 1 fA
+alone let the slow ones finish but not the ss_hot case with +300 mV on inp.
+channel_step now runs at abstol 1 fA with trtol 1, which finishes every
+case. The longest case moves by 2.6 ms (2.41735 s at 1 fA against 2.41999 s
+at 0.1 fA, ss_cold, +300 mV on both electrodes). The run stops at 30 s, three
+times the 10 s that the rows allow, where it ran to 120 s.

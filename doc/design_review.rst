@@ -174,11 +174,11 @@ run is named.
      - medium
      - The step configuration runs every locked corner, and power-up
        settling has a bench of its own.
-     - rows step_dead_time, step_dead_time_ff_hot and power_up_time of
-       stride_step at every corner (2.42 s and 2.91 s at worst, at
-       ss_cold); the full step set by `make step`, recorded in
-       doc/records/step.txt with four cases that give no figure, which
-       stand in signoff/pending (step_set)
+     - rows step_dead_time, step_dead_time_tt, step_dead_time_ff_hot and
+       power_up_time of stride_step at every corner (2.41 s and 2.91 s at
+       worst, at ss_cold); the full step set by `make step`, recorded in
+       doc/records/step.txt, where all 36 cases give a figure (design
+       failure notes, note 24)
    * - N6
      - The pseudo-resistors and their bias are sg13_hv devices, against the
        specification's sg13_lv devices, after two attempts.

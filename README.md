@@ -78,9 +78,9 @@ layout.
 | model_highpass (own row) | at most 2 Hz | 1.40 Hz | tt | 0.50 to 1.40 Hz | met | model | stride run, model_fit |
 | leakage_offset (own row) | -10 to 10 mV | -0.66 mV | ss_hot | -0.66 to -0.05 mV | met | schematic | stride run, fb_rpr |
 | rhigh_thermal_noise (own row) | 0.9 to 1.1 | 1.00 | | 1.00 | met | schematic | stride run, ref_op |
-| step_dead_time (own row), +300 mV on both electrodes, ss_cold and ss_hot | at most 10 s | 2.42 s | ss_cold | 1.60 s (ss_hot) to 2.42 s | met | extracted OTA | step run, channel_step |
-| step_dead_time_tt (own row), -300 mV on inp and +300 mV on inn | at most 10 s | 0.022 s | tt | | met | extracted OTA | full step set (make step), channel_step |
-| step_dead_time_ff_hot (own row), -300 mV on both electrodes | at most 10 s | 0.056 s | ff_hot | | met | extracted OTA | step run, channel_step |
+| step_dead_time (own row), +300 mV on inp with -300 or +300 mV on inn, ss_cold and ss_hot | at most 10 s | 2.41 s | ss_cold, -300 mV on inn | 1.60 s (ss_hot) to 2.41 s | met | extracted OTA | step run, channel_step |
+| step_dead_time_tt (own row), -300 mV on inp and +300 mV on inn | at most 10 s | 0.022 s | tt | | met | extracted OTA | step run, channel_step |
+| step_dead_time_ff_hot (own row), -300 mV on both electrodes | at most 10 s | 0.057 s | ff_hot | | met | extracted OTA | step run, channel_step |
 | power_up_time (own row) | at most 10 s | 2.91 s | ss_cold | 2.8 us (ff_hot) to 2.91 s | met | extracted OTA | step run, channel_powerup |
 
 The drawn OTA covers 8571 um2 with zero DRC errors and an LVS match, and
@@ -95,7 +95,7 @@ therefore the design figure: 0.91 Hz at tt, and 1.37 Hz at the worst
 crossing (ff transistors with wcs passives at 0 C), against the own row's
 1.8 Hz.
 
-CI runs only the longest electrode-step case of each corner. All nine
+CI runs the longest electrode-step cases of each corner. All nine
 cases at every corner (`make step`), the shortest bench of each block at the
 crossings (`make crossings`) and ota_loop and channel_op at 200 mismatch
 samples at ss_cold and ff_hot (`make mismatch`) run outside CI, and each
