@@ -271,6 +271,13 @@ which every sign-off run prints.
      - 157.8 uVrms at ss_hot
      - as the row noise
 
+The pending list also holds three items that are not rows of the
+specification: the pseudo-resistors and their bias on sg13_hv devices
+(design failure notes, notes 9 and 18), one of 400 samples of the 200-sample
+mismatch run of channel_op without an operating point (note 25), and a gap
+in the kit's DRC deck for wide-metal spacing, which the project's own rule
+check covers.
+
 5.3 The project's own rows
 --------------------------
 

@@ -461,3 +461,34 @@ channel_step now runs at abstol 1 fA with trtol 1, which finishes every
 case. The longest case moves by 2.6 ms (2.41735 s at 1 fA against 2.41999 s
 at 0.1 fA, ss_cold, +300 mV on both electrodes). The run stops at 30 s, three
 times the 10 s that the rows allow, where it ran to 120 s.
+
+25 Operating point of single mismatch samples
+=============================================
+
+In the 200-sample run of channel_op at ss_cold (``make mismatch``) one
+sample finds no operating point: direct Newton, gmin stepping and source
+stepping all fail, and the run gives 399 of 400 values. Three attempts were
+made and none closes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 1, rerun with the current netlists (2026-12-26)
+     - sample 192 at ss_cold still fails, every other sample converges
+   * - 2, node set of o1 at 0.50 of the supply in place of 0.55
+     - sample 192 converges (13.4 mV below ref), samples 83 and 120 at
+       ss_cold fail instead
+   * - 3, hand-run decks of sample 192: itl1 300, gmin and source steps at
+       100, gmin 1e-16, and an operating point at gmin 1e-16 to 1e-10
+       before the one at 1e-18
+     - each fails at least one of its operating points, so signoff voids
+       the run; without the node set, or with out at 0.33 of the supply,
+       the sample converges to 14.6 and 15.0 mV below ref
+
+Every sample that converges lies within the output-level row (-50.1 to
+57.8 mV over the 399 values of the run of attempt 1, -50.6 to 55.6 mV over
+the 398 of attempt 2). The node set stays at 0.55
+of the supply, the setting of the CI runs, whose 30 samples at every corner
+converge, and the case stays in signoff/pending.
