@@ -35,7 +35,7 @@ Xdut  vdd  0 inp inn iref out ref stride_channel
 
 * The tails run in weak inversion, where the model's Vdsat is 4 UT (93.7 mV
 * against 94.1 mV at ss_cold). The saturation probes of channel_op are left
-* out, because with them and abstol at 0.1 fA the operating point fails.
+* out, because with them the operating point failed at ss_cold and ff_hot.
 Bsat  sat  0    v = 4 * 8.617333e-5 * (temper + 273.15)
 CL    out  0    5p
 Cref  ref  0    5p
@@ -48,24 +48,18 @@ optran 1 1 1 0 0 0
 op
 
 * ----------------------------------------------------------------------------
-* tail saturation voltages at the quiescent point
-* ----------------------------------------------------------------------------
-let sat_tail = v(sat)
-setplot const
-let sats = vector(3)
-let sats[0] = op1.sat_tail
-let sats[1] = op1.sat_tail
-let sats[2] = op1.sat_tail
-
-* ----------------------------------------------------------------------------
 * step record from the quiescent point
 * ----------------------------------------------------------------------------
 * 30 s covers three times the 10 s that the dead time may take
 tran 1m 30 0 20m
+
+* ----------------------------------------------------------------------------
+* tail saturation margin, |Vds| less 4 UT
+* ----------------------------------------------------------------------------
 let vout = v(out) - v(ref)
-let m_ta = v(vdd) - v(xdut.xota.ta) - const.sats[0]
-let m_tb = v(vdd) - v(xdut.xota.tb) - const.sats[1]
-let m_tc = v(vdd) - v(xdut.xota.tc) - const.sats[2]
+let m_ta = v(vdd) - v(xdut.xota.ta) - v(sat)
+let m_tb = v(vdd) - v(xdut.xota.tb) - v(sat)
+let m_tc = v(vdd) - v(xdut.xota.tc) - v(sat)
 let margin = m_ta
 let margin = (m_tb lt margin) * m_tb + (m_tb ge margin) * margin
 let margin = (m_tc lt margin) * m_tc + (m_tc ge margin) * margin

@@ -492,3 +492,28 @@ Every sample that converges lies within the output-level row (-50.1 to
 the 398 of attempt 2). The node set stays at 0.55
 of the supply, the setting of the CI runs, whose 30 samples at every corner
 converge, and the case stays in signoff/pending.
+
+26 Planted faults that were not caught
+======================================
+
+The first circuit fault aimed at the model was the Rn replica of
+stride_prbias at one finger in place of four, and a second try put Rp at one
+finger in place of two. Neither moved the model's high-pass corner by more
+than 2% (1.40 to 1.38 Hz at tt), because the pseudo-resistor carries the
+inputs' gate current at the quiescent point and its incremental resistance
+is then near n UT over that current, whatever its gate bias. The fault that
+stands leaves Cf at the first cut's 300 fF, which the fit reads as c_f and
+which doubles the model's corner. The second fault first swapped the
+divider's legs (reference at 0.64 of the supply). channel_op then found no
+operating point, which signoff counts as an error and not as a caught
+fault, so the fault now leaves one Cin plate out, which the gain row
+catches.
+
+27 Model without the right-half-plane zero
+==========================================
+
+The first model held only the left-half-plane zero and the pole pair, and
+its bandwidth was 0.7% to 7.5% off the transistors' (7.5% at ss_cold). The
+OTA's feed-forward through Cc puts a right-half-plane zero near 15 MHz, and
+the fit with both zeros brings every corner within 1% (stride run,
+model_fit).

@@ -55,7 +55,8 @@ Figures quoted here are from the schematic at the named corner.
      - channel_step applies the step on each electrode and on both, in both
        signs, and prints the dead time and the least tail margin.
      - rows step_dead_time, step_dead_time_tt and step_dead_time_ff_hot
-       of stride_step at every corner (see S1 and N5)
+       of stride_step at every corner (see S1 and N5), and the model's step
+       record beside channel_step's (R9)
    * - R5
      - The high-pass floor ignored the bcs capacitor.
      - high

@@ -1,5 +1,5 @@
 * fit_fb.sp   feedback network and reference runs for the model fit
-.include $ROOT/cells/stride_channel.spice
+* abstol at 1 aA resolves the pseudo-resistor's femtoamperes near zero volts.
 .option gmin=1e-18 vntol=1e-9 itl1=300 abstol=1e-18
 
 * ----------------------------------------------------------------------------

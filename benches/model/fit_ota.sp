@@ -1,5 +1,7 @@
 * fit_ota.sp   OTA block runs for the model fit
-.include $ROOT/cells/stride_channel.spice
+* gmin sits six decades below the pseudo-resistor conductance, and abstol at
+* 0.1 fA resolves the gate currents. itl1 300 hands a stuck Newton to gmin
+* stepping in seconds where the channel benches' 20000 took half a minute.
 .option gmin=1e-18 vntol=1e-9 itl1=300 abstol=1e-16
 .param v_cm=0.36 cload=5.6p
 
