@@ -45,6 +45,6 @@ noise v(out,ref) Vsp dec 20 1 1k 1
 * finger, so only the bias devices that reach it, the pseudo-resistors, the
 * divider and the electrodes are listed, and the OTA is the rest.
 setplot noise1
-wrdata noise.dat inoise_spectrum onoise_spectrum onoise_n.xdut.xbias.xmr0.nsg13_lv_nmos onoise_n.xdut.xbias.xmr1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1c.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2c.nsg13_lv_nmos onoise_n.xdut.xbias.xmp0.nsg13_lv_pmos onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos onoise_n.xdut.xbias.xmp2.nsg13_lv_pmos onoise_n.xdut.xbias.xmn4.nsg13_lv_nmos onoise_n.xdut.xbias.xmn5.nsg13_lv_nmos onoise_n.xdut.xfbn.xmn.nsg13_hv_nmos onoise_n.xdut.xfbn.xmp.nsg13_hv_pmos onoise_n.xdut.xfbp.xmn.nsg13_hv_nmos onoise_n.xdut.xfbp.xmp.nsg13_hv_pmos onoise_n.xdut.xref.xrtop.nr1 onoise_n.xdut.xref.xrbot.nr1 onoise_rep onoise_ren
+wrdata noise.dat inoise_spectrum onoise_spectrum onoise_n.xdut.xbias.xmr0.nsg13_lv_nmos onoise_n.xdut.xbias.xmr1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1.nsg13_lv_nmos onoise_n.xdut.xbias.xmn1c.nsg13_lv_nmos onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos onoise_n.xdut.xbias.xmp0.nsg13_lv_pmos onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos onoise_n.xdut.xbias.xmp2.nsg13_lv_pmos onoise_n.xdut.xbias.xmn4.nsg13_lv_nmos onoise_n.xdut.xbias.xmn5.nsg13_lv_nmos onoise_n.xdut.xfbn.xmn.nsg13_hv_nmos onoise_n.xdut.xfbn.xmp.nsg13_hv_pmos onoise_n.xdut.xfbp.xmn.nsg13_hv_nmos onoise_n.xdut.xfbp.xmp.nsg13_hv_pmos onoise_n.xdut.xref.xrtop.nr1 onoise_n.xdut.xref.xrbot.nr1 onoise_rep onoise_ren
 .endc
 .end

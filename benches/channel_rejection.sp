@@ -1,4 +1,4 @@
-* channel_rejection.sp   supply and common-mode rejection with unequal electrodes
+* channel_rejection.sp   supply and common-mode rejection of the channel
 .include $ROOT/cells/stride_channel.spice
 
 * gmin 1e-18 S sits six decades below the pseudo-resistor conductance, and
@@ -49,6 +49,8 @@ if v(out) < 0.05
   echo "channel_rejection: output stuck at the low rail"
   quit 1
 end
+let supply_na = -1e9 * i(Vdd)
+echo "supply_na = $&supply_na"
 
 * ----------------------------------------------------------------------------
 * poor contact on inn
@@ -57,20 +59,20 @@ end
 alter @Vsp[acmag] = 0.5
 alter @Vsn[acmag] = 0.5
 alter @Vsn[acphase] = 180
-ac dec 20 10 1k
+ac dec 20 1 10k
 let dm = v(out) - v(ref)
 alter @Vsp[acmag] = 0
 alter @Vsn[acmag] = 0
 
 * common mode
 alter @Vcm[acmag] = 1
-ac dec 20 10 1k
+ac dec 20 1 10k
 let cm = v(out) - v(ref)
 alter @Vcm[acmag] = 0
 
 * supply
 alter @Vdd[acmag] = 1
-ac dec 20 10 1k
+ac dec 20 1 10k
 let ps = v(out) - v(ref)
 alter @Vdd[acmag] = 0
 
@@ -84,20 +86,20 @@ reset
 alter @Vsp[acmag] = 0.5
 alter @Vsn[acmag] = 0.5
 alter @Vsn[acphase] = 180
-ac dec 20 10 1k
+ac dec 20 1 10k
 let dm = v(out) - v(ref)
 alter @Vsp[acmag] = 0
 alter @Vsn[acmag] = 0
 
 * common mode
 alter @Vcm[acmag] = 1
-ac dec 20 10 1k
+ac dec 20 1 10k
 let cm = v(out) - v(ref)
 alter @Vcm[acmag] = 0
 
 * supply
 alter @Vdd[acmag] = 1
-ac dec 20 10 1k
+ac dec 20 1 10k
 let ps = v(out) - v(ref)
 alter @Vdd[acmag] = 0
 
@@ -111,20 +113,20 @@ reset
 alter @Vsp[acmag] = 0.5
 alter @Vsn[acmag] = 0.5
 alter @Vsn[acphase] = 180
-ac dec 20 10 1k
+ac dec 20 1 10k
 let dm = v(out) - v(ref)
 alter @Vsp[acmag] = 0
 alter @Vsn[acmag] = 0
 
 * common mode
 alter @Vcm[acmag] = 1
-ac dec 20 10 1k
+ac dec 20 1 10k
 let cm = v(out) - v(ref)
 alter @Vcm[acmag] = 0
 
 * supply
 alter @Vdd[acmag] = 1
-ac dec 20 10 1k
+ac dec 20 1 10k
 let ps = v(out) - v(ref)
 alter @Vdd[acmag] = 0
 

@@ -11,12 +11,11 @@ Vref  ref  0    {0.36*vdd}
 * ----------------------------------------------------------------------------
 * bias, the device lines of the stride_bias schematic
 * ----------------------------------------------------------------------------
-XMr1  iref iref r1   0   sg13_lv_nmos w=1u   l=20u
+XMr1  iref iref r1   0   sg13_lv_nmos w=1u   l=80u
 XMr0  r1   r1   0    0   sg13_lv_nmos w=1u   l=20u
 XMn1  n1   r1   0    0   sg13_lv_nmos w=1u   l=20u
 XMn1c pb   iref n1   0   sg13_lv_nmos w=1u   l=20u
-XMn2  n2   r1   0    0   sg13_lv_nmos w=1u   l=20u
-XMn2c pc   iref n2   0   sg13_lv_nmos w=1u   l=20u
+XMn2  pc   r1   0    0   sg13_lv_nmos w=1u   l=20u
 XMn3  n3   r1   0    0   sg13_lv_nmos w=1u   l=20u
 XMn3c pd   iref n3   0   sg13_lv_nmos w=1u   l=20u
 XMpd  pd   pd   vdd  vdd sg13_lv_pmos w=20u  l=10u ng=10

@@ -13,7 +13,8 @@ Xref  vdd  0 ref                     stride_ref
 * ----------------------------------------------------------------------------
 * follower with the probe between out and inn
 * ----------------------------------------------------------------------------
-Xota  vdd  0 ref fbk pb pc nc out    stride_ota
+Vota  vdd  vota dc 0
+Xota  vota 0 ref fbk pb pc nc out    stride_ota
 Vprb  out  fbk  dc 0 ac 1
 Iprb  0    out  dc 0 ac 0
 CL    out  0    {cload}
@@ -28,6 +29,8 @@ if abs(v(out) - v(ref)) > 0.05
   echo "ota_loop: follower does not settle at the reference"
   quit 1
 end
+let ota_supply_na = 1e9 * i(Vota)
+echo "ota_supply_na = $&ota_supply_na"
 
 * voltage injection, then current injection
 ac dec 40 10 100meg

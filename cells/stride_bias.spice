@@ -12,16 +12,16 @@
 .subckt stride_bias vdd vss iref pb pc nc isnk isrc
 
 * reference stack, cascode diode over the mirror diode
-XMr1  iref iref r1   vss sg13_lv_nmos w=1u   l=20u   ; cascode gate at iref
+XMr1  iref iref r1   vss sg13_lv_nmos w=1u   l=80u   ; a quarter density, so the mirror drains clear Vdsat at ff_hot
 XMr0  r1   r1   vss  vss sg13_lv_nmos w=1u   l=20u   ; mirror diode, 10 nA
 
 * 10 nA into the pmos unit diode
 XMn1  n1   r1   vss  vss sg13_lv_nmos w=1u   l=20u
 XMn1c pb   iref n1   vss sg13_lv_nmos w=1u   l=20u
 
-* 10 nA into the pmos cascode diode
-XMn2  n2   r1   vss  vss sg13_lv_nmos w=1u   l=20u
-XMn2c pc   iref n2   vss sg13_lv_nmos w=1u   l=20u
+* 10 nA into the pmos cascode diode, uncascoded because pc sits too low
+* at ss_cold for a cascode, and its current only sets a cascode gate
+XMn2  pc   r1   vss  vss sg13_lv_nmos w=1u   l=20u
 
 * 1 nA for the replica, one finger of a ten-finger diode
 XMn3  n3   r1   vss  vss sg13_lv_nmos w=1u   l=20u   ; 10 nA into the pmos decade diode

@@ -23,7 +23,7 @@ XCf    g   f    cap_cmim  w=19.95e-6    l=19.95e-6   ; Cf 600 fF, Cin/Cf = 50.0
 * the specification and is on the pending list. Both bodies match those of
 * the replicas in stride_prbias.
 XMn    g   bn   f   vss   sg13_hv_nmos  w=0.6u  l=4u    ; pulls g up after a negative step
-XMp    g   bp   f   f     sg13_hv_pmos  w=0.3u  l=10u   ; pulls g down after a positive step
+XMp    g   bp   f   f     sg13_hv_pmos  w=3u    l=10u   ; pulls g down after a positive step, wide so bp clears the sink
 
 * --- Layout parasitic estimates ---------------------------------------------
 * Remove when the extracted netlist is used. Metal5 plates with 0.6 um margin

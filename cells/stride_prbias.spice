@@ -31,7 +31,7 @@ XRn    bn    bn    isnk  vss   sg13_hv_nmos  w=2.4u  l=4u   ng=4    ; four pseud
 * Rp shares gate and body with the pseudo-resistor pfet, so each Rp finger
 * on sp carries 22 times the pseudo-resistor's current on ref.
 XQ1    vdd   cn    sp    vss   sg13_hv_nmos  w=24u   l=4u   ng=6    ; follower carrying Rp current
-XRp    bp    bp    sp    ref   sg13_hv_pmos  w=0.6u  l=10u  ng=2    ; two pseudo-resistor pfets, body on ref
+XRp    bp    bp    sp    ref   sg13_hv_pmos  w=6u    l=10u  ng=2    ; two pseudo-resistor pfets, body on ref
 XNc    dc    bn    ref   vss   sg13_hv_nmos  w=24u   l=4u   ng=40   ; 40 pseudo-resistor nfets, 0.46 pA
 XDc    dc    dc    vdd   vdd   sg13_hv_pmos  w=0.5u  l=10u          ; Nc current as a source
 XMc    en    dc    vdd   vdd   sg13_hv_pmos  w=0.5u  l=10u          ; copy into De

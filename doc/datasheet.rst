@@ -262,8 +262,9 @@ which every sign-off run prints.
      - 157.8 uVrms at ss_hot (139.0 to 157.8 uVrms over the corners),
        extracted OTA, stride run, channel_noise
      - Out of reach while the sg13_lv input gates are DC-coupled to Tohm
-       nodes. The input area that 10 uVrms needs tunnels tens of pA of gate
-       current, which would put the high-pass corner at hundreds of hertz.
+       nodes. The 90 um2 of input a node that 10 uVrms needs tunnels 3.4 to
+       9.6 pA of gate current at tt in a hand-run deck, which would put the
+       high-pass corner at 27 to 76 Hz.
        Almost all of the noise is flicker noise of the input pairs. Three
        attempts are recorded in the design failure notes, note 16.
    * - noise_stretch

@@ -250,9 +250,11 @@ held near o1. A pseudo-resistor carrying a current I has an incremental
 resistance of at most n UT / I, so 1.8 Hz with Cf = 300 fF allows about
 110 fA a node at tt. Flicker noise is about 23 uV um / sqrt(W L) per root
 hertz at 1 Hz, times 2.6 for the band, and the two nodes add in power, so
-10 uVrms needs about 90 um2 a node. At 0.3 pA/um2 that area tunnels about
-27 pA, whose shot noise alone is 31 uVrms a node and whose pseudo-resistor
-would sit near 1 Gohm (a high-pass corner of hundreds of hertz). The noise
+10 uVrms needs about 90 um2 a node. A hand-run deck of one 90 um2 sg13_lv
+pmos at tt (gate at 0.36 V, drain at 0.3 V, 75 nA) gives 3.4 pA of gate
+current as a 30/3 um device and 9.6 pA as a 9/10 um one. The pseudo-resistor
+then falls to n UT / I, 3.5 to 10 Gohm, and the high-pass corner with
+Cf = 600 fF rises to 27 to 76 Hz. The noise
 row therefore cannot be met with gates DC-coupled to Tohm nodes in
 sg13_lv devices. Only a structure that moves the signal away from the
 input gate current, such as chopping, can.

@@ -138,8 +138,9 @@ run is named.
        channel noise at tt against the 10 uVrms of the row noise.
      - high
      - Analysis and attempts 2 and 3 in design failure note 16. The gate
-       current of sg13_lv inputs large enough for 10 uVrms would put the
-       high-pass corner at hundreds of hertz, so the row is out of reach in
+       current of sg13_lv inputs large enough for 10 uVrms (3.4 to 9.6 pA for
+       90 um2 at tt) would put the high-pass corner at 27 to 76 Hz, so the
+       row is out of reach in
        this structure. The kept sizing (pair A 0.22/0.5 um) gives 139.0 to
        157.8 uVrms.
      - row noise, open in signoff/pending with its best figure

@@ -23,16 +23,14 @@ module stride_channel(inp, inn, out, ref, vdd, vss, gp, gn);
     parameter real c_p    = 50e-15  from [0:inf);   // OTA input and wiring, each input
 
     // ------------------------------------------------------------------------
-    // pseudo-resistors, i = i_pr (exp(v / v_pos) - exp(-v / v_neg))
+    // pseudo-resistors, current from g to f with both ends taken from ref
     // ------------------------------------------------------------------------
-    // The law depends on which end moves, because one device's body follows
-    // f. The ref side moves at g, the output side at f.
-    parameter real i_pr_ref  = 1e-15 from (0:inf);
-    parameter real v_pos_ref = 0.05  from (0:inf);
-    parameter real v_neg_ref = 0.05  from (0:inf);
-    parameter real i_pr_out  = 1e-15 from (0:inf);
-    parameter real v_pos_out = 0.05  from (0:inf);
-    parameter real v_neg_out = 0.05  from (0:inf);
+    // i = a_n (exp(-f / UT) - exp(-g / UT)) + a_p exp(f / (n_p UT)) (exp((g - f) / UT) - 1)
+    // The nfet's gate and body are fixed, and the pfet's body follows f, so
+    // the law needs both terminals and not only the voltage across it.
+    parameter real a_n = 1e-15 from (0:inf);
+    parameter real a_p = 1e-15 from (0:inf);
+    parameter real n_p = 1.3   from (0:inf);
 
     // ------------------------------------------------------------------------
     // gate current of the OTA inputs, into gp and gn
@@ -75,7 +73,7 @@ module stride_channel(inp, inn, out, ref, vdd, vss, gp, gn);
     // internal state capacitance, only scales the state currents
     parameter real c_state = 1e-12 from (0:inf);
 
-    real v_pr_p, v_pr_n, i_pr_p, i_pr_n, g_pr_p, g_pr_n;
+    real i_fwd_p, i_rev_p, i_fwd_n, i_rev_n, ut;
     real v_diff, v_low, tail, drive, w_p1, w_t, w_z, w_rz, w_0, a_lo, a_hi, y;
 
     // smooth max(x, 0) without overflow
@@ -116,16 +114,17 @@ module stride_channel(inp, inn, out, ref, vdd, vss, gp, gn);
         I(gn, vss) <+ c_p * ddt(V(gn, vss));
         I(gp, vss) <+ c_p * ddt(V(gp, vss));
 
-        v_pr_n = V(gn, out);
-        v_pr_p = V(gp, ref);
-        i_pr_n = i_pr_out * (limexp(v_pr_n / v_pos_out) - limexp(-v_pr_n / v_neg_out));
-        i_pr_p = i_pr_ref * (limexp(v_pr_p / v_pos_ref) - limexp(-v_pr_p / v_neg_ref));
-        g_pr_n = i_pr_out * (limexp(v_pr_n / v_pos_out) / v_pos_out + limexp(-v_pr_n / v_neg_out) / v_neg_out);
-        g_pr_p = i_pr_ref * (limexp(v_pr_p / v_pos_ref) / v_pos_ref + limexp(-v_pr_p / v_neg_ref) / v_neg_ref);
-        I(gn, out) <+ i_pr_n;
-        I(gp, ref) <+ i_pr_p;
-        I(gn, out) <+ white_noise(4.0 * `P_K * $temperature * g_pr_n, "pseudo_resistor");
-        I(gp, ref) <+ white_noise(4.0 * `P_K * $temperature * g_pr_p, "pseudo_resistor");
+        // forward and reverse components, each with its own shot noise
+        ut = $vt;
+        i_fwd_n = a_n * limexp(-V(out, ref) / ut)
+                  + a_p * limexp(V(out, ref) / (n_p * ut)) * limexp(V(gn, out) / ut);
+        i_rev_n = a_n * limexp(-V(gn, ref) / ut) + a_p * limexp(V(out, ref) / (n_p * ut));
+        i_fwd_p = a_n + a_p * limexp(V(gp, ref) / ut);
+        i_rev_p = a_n * limexp(-V(gp, ref) / ut) + a_p;
+        I(gn, out) <+ i_fwd_n - i_rev_n;
+        I(gp, ref) <+ i_fwd_p - i_rev_p;
+        I(gn, out) <+ white_noise(2.0 * `P_Q * (i_fwd_n + i_rev_n), "pseudo_resistor");
+        I(gp, ref) <+ white_noise(2.0 * `P_Q * (i_fwd_p + i_rev_p), "pseudo_resistor");
 
         // gate current and its shot noise
         I(vss, gp) <+ i_gate_p + white_noise(2.0 * `P_Q * abs(i_gate_p), "gate_shot");

@@ -23,6 +23,13 @@ def case(corner, step_n, step_p):
     return corner, float(step_n), float(step_p)
 
 
+def agree(first, second):
+    """Within a factor of two of each other; zero agrees only with zero."""
+    if first <= 0 or second <= 0:
+        return first == second
+    return max(first, second) <= 2 * min(first, second)
+
+
 # ---------------------------------------------------------------------------
 # Records
 # ---------------------------------------------------------------------------
@@ -64,14 +71,24 @@ def main():
              "schematic channel, model figures from the Verilog-A model fitted at the same",
              "corner. Dead times in seconds.",
              "",
-             f"    {'corner':<9} {'step_n':>7} {'step_p':>7} {'transistors':>14} {'model':>12}"]
+             f"    {'corner':<9} {'step_n':>7} {'step_p':>7} {'transistors':>14} {'model':>12}"
+             f"  {'within 2x':>9}"]
+    apart = []
     for key in sorted(set(transistor) | set(model), key=lambda k: (k[0], k[1], k[2])):
         corner, step_n, step_p = key
         left = transistor.get(key, "not in record")
         right = model.get(key, "not in record")
+        verdict = ""
+        if isinstance(left, float) and isinstance(right, float) and (left > 0 or right > 0):
+            verdict = "yes" if agree(left, right) else "no"
+            if verdict == "no":
+                apart.append(key)
         left = f"{left:.4g}" if isinstance(left, float) else "no figure"
         right = f"{right:.4g}" if isinstance(right, float) else "no figure"
-        lines.append(f"    {corner:<9} {step_n:>7.2f} {step_p:>7.2f} {left:>14} {right:>12}")
+        lines.append(f"    {corner:<9} {step_n:>7.2f} {step_p:>7.2f} {left:>14} {right:>12}  {verdict:>9}")
+    lines += ["", f"{len(apart)} cases lie outside a factor of two"
+              + (":" if apart else ".")]
+    lines += [f"    {corner} step_n={step_n:g} step_p={step_p:g}" for corner, step_n, step_p in apart]
     missing = [key for key in transistor if not isinstance(transistor[key], float)]
     if missing:
         lines += ["", f"{len(missing)} transistor cases gave no figure; the reasons stand in "

@@ -58,15 +58,16 @@ COMPARED = ["chosen", "miller", "miller_rz"]
 MILLER_RZ = {"side_um": 22.0, "segments": 12}
 
 # bench, load, figures kept as (printed name, name in this run)
-BENCHES = [("ota_loop", load, [("f_cross_hz", f"f_unity_{load}_hz"), ("pm_deg", f"pm_{load}_deg")])
+BENCHES = [("ota_loop", load, [("f_cross_hz", f"f_unity_{load}_hz"), ("pm_deg", f"pm_{load}_deg"),
+                               ("ota_supply_na", "ota_supply_na")])
            for load in LOADS]
 BENCHES += [
     ("channel_ac", None, [("gain_db", "gain_db"), ("f_high_hz", "f_high_hz"), ("f_low_hz", "f_low_hz")]),
     ("channel_noise", None, [("vn_uvrms", "vn_uvrms"), ("ota_uvrms", "ota_uvrms")]),
     ("channel_op", None, [("out_offset_mv", "out_offset_mv"), ("ref_ratio", "ref_ratio"),
                           ("sat_margin_mv", "sat_margin_mv"), ("tail_mv", "tail_mv")]),
-    ("channel_psrr", None, [("psrr_50hz_db", "psrr_50hz_db"), ("psrr_1khz_db", "psrr_1khz_db"),
-                            ("ota_supply_na", "ota_supply_na"), ("supply_na", "supply_na")]),
+    ("channel_rejection", None, [("psrr_equal_50hz_db", "psrr_50hz_db"),
+                                 ("psrr_equal_1000hz_db", "psrr_1khz_db"), ("supply_na", "supply_na")]),
 ]
 
 

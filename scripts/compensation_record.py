@@ -20,7 +20,7 @@ INPUTS = [
     "cells/stride_prbias.spice", "cells/stride_ref.spice", "cells/stride_fb.spice",
     "cells/stride_channel.spice", "benches/ota_loop.sp", "benches/channel_ac.sp",
     "benches/channel_noise.sp", "benches/channel_op.sp", "benches/ota_probes.inc",
-    "benches/channel_psrr.sp", "build/gds/stride_ota.gds", "scripts/compensation.py",
+    "benches/channel_rejection.sp", "build/gds/stride_ota.gds", "scripts/compensation.py",
 ]
 
 # sweeps, each with its swept figure, format and points in order

@@ -75,6 +75,8 @@ def beat_gain(time, vin, vout, settle=None):
 def main():
     parser = argparse.ArgumentParser(description="R-wave gain for an ECG record.")
     parser.add_argument("file", help="wrdata file: time, vin, vout")
+    parser.add_argument("--settle", type=float, metavar="S",
+                        help=f"beats from this time on count (default {SETTLE_S:g} s into the record)")
     args = parser.parse_args()
 
     path, _, data = read_wrdata(args.file, "time", COLUMNS, 3)
@@ -82,7 +84,9 @@ def main():
     check_scale(path, time, strict=False)
     if np.max(vin) <= np.median(vin):
         fail(f"{path} input carries no R waves")
-    gain_db, beats = beat_gain(time, vin, vout)
+    if args.settle is not None and not time[0] <= args.settle < time[-1]:
+        fail(f"--settle {args.settle:g} s lies outside {path}, {time[0]:g} to {time[-1]:g} s")
+    gain_db, beats = beat_gain(time, vin, vout, settle=args.settle)
     print(f"gain_db = {gain_db:.6g}")
     print(f"beats = {beats}")
 

@@ -32,8 +32,7 @@ SLOPE_FACTOR = 1.3
 SATURATED_SHARE = 1 - np.exp(-4)
 
 MAX_ITERATIONS  = 200
-RESIDUAL_LIMITS = {"open_loop": 0.1, "noise": 0.15, "pseudo_resistor_ref": 0.25,
-                   "pseudo_resistor_out": 0.25, "tail": 0.1}
+RESIDUAL_LIMITS = {"open_loop": 0.1, "noise": 0.15, "pseudo_resistor": 0.25, "tail": 0.1}
 
 
 # ---------------------------------------------------------------------------
@@ -193,36 +192,66 @@ def fit_noise(freq, density, f_start=1.0, f_stop=1e3):
 
 
 # ---------------------------------------------------------------------------
-# Pseudo-resistor, i = i_pr (exp(v / v_pos) - exp(-v / v_neg))
+# Pseudo-resistor, current from g to f with both ends taken from ref
 # ---------------------------------------------------------------------------
 
-def pseudo_resistor(volts, i_pr, v_pos, v_neg):
-    return i_pr * (np.exp(volts / v_pos) - np.exp(-volts / v_neg))
+def pseudo_resistor(g, f, a_n, a_p, n_p, thermal):
+    return (a_n * (np.exp(-f / thermal) - np.exp(-g / thermal))
+            + a_p * np.exp(f / (n_p * thermal)) * (np.exp((g - f) / thermal) - 1))
 
 
-def fit_pseudo_resistor(volts, current, side, least_volts=0.02):
-    # Near zero the junction leakage outweighs the channel, so only points
-    # whose current has the sign of the voltage and stands clear of zero count.
-    use = (np.abs(volts) >= least_volts) & (np.sign(current) == np.sign(volts))
-    if np.count_nonzero(use & (volts > 0)) < 3 or np.count_nonzero(use & (volts < 0)) < 3:
-        fail(f"pseudo-resistor sweep on the {side} side has too few points of either sign")
-    volts, current = volts[use], current[use]
+def fit_pseudo_resistor(g_sweep, f_sweep, thermal, least_volts=0.02):
+    # One law for both sweeps: g moved with f on ref, and f moved with g on
+    # ref. Near zero the junction leakage outweighs the channel, so only
+    # points whose current has the sign of g - f and stands clear of zero
+    # count.
+    g = np.concatenate([g_sweep[:, 0], np.zeros(len(f_sweep))])
+    f = np.concatenate([np.zeros(len(g_sweep)), f_sweep[:, 0]])
+    current = np.concatenate([g_sweep[:, 1], f_sweep[:, 1]])
+    across = g - f
+    use = (np.abs(across) >= least_volts) & (np.sign(current) == np.sign(across))
+    for name, pick in (("g", f == 0), ("f", g == 0)):
+        for sign in (1, -1):
+            if np.count_nonzero(use & pick & (sign * across > 0)) < 3:
+                fail(f"pseudo-resistor sweep of {name} has too few points with g - f of sign {sign:+d}")
+    g, f, current = g[use], f[use], current[use]
 
-    def slope(side):
-        pick = side * volts > 0.1
-        return np.polyfit(np.abs(volts[pick]), np.log(np.abs(current[pick])), 1)
-
-    positive, negative = slope(1), slope(-1)
-    start = np.log([np.exp(0.5 * (positive[1] + negative[1])), 1 / positive[0], 1 / negative[0]])
+    # Start: the nfet term from the sweep of f below ref, the pfet term from
+    # the sweep of g above ref, where each dominates.
+    nfet = (g == 0) & (f < -0.1)
+    pfet = (f == 0) & (g > 0.1)
+    a_n = np.median(np.abs(current[nfet]) / (np.exp(-f[nfet] / thermal) - 1))
+    a_p = np.median(np.abs(current[pfet]) / (np.exp(g[pfet] / thermal) - 1))
 
     def residual(log_params):
         with np.errstate(all="ignore"):
-            fitted = pseudo_resistor(volts, *np.exp(log_params))
+            fitted = pseudo_resistor(g, f, *np.exp(log_params), thermal)
             return np.log(np.abs(fitted) + 1e-40) - np.log(np.abs(current))
 
-    params, rms, converged = least_squares(residual, start)
-    checked(f"pseudo_resistor_{side}", converged, rms)
-    return dict(zip(["i_pr", "v_pos", "v_neg"], np.exp(params)))
+    best = None
+    for n_p in (1.1, 1.4, 2.0):
+        params, rms, converged = least_squares(residual, np.log([a_n, a_p, n_p]))
+        if best is None or (converged, -rms) > (best[2], -best[1]):
+            best = (params, rms, converged)
+    params, rms, converged = best
+    checked("pseudo_resistor", converged, rms)
+    return dict(zip(["a_n", "a_p", "n_p"], np.exp(params)))
+
+
+def quiescent_level(law, thermal, levels, gate_current):
+    """Input level above ref where the gate current equals the pseudo-resistor's.
+
+    levels and gate_current come from a sweep of the OTA's input level; the
+    current flows out of the gate into the non-inverting input, whose
+    pseudo-resistor returns it to ref.
+    """
+    balance = pseudo_resistor(levels, 0.0, law["a_n"], law["a_p"], law["n_p"], thermal) - gate_current
+    change = np.nonzero(np.sign(balance[:-1]) != np.sign(balance[1:]))[0]
+    if not len(change):
+        fail(f"the gate current meets the pseudo-resistor nowhere from {levels[0]:.3g} to "
+             f"{levels[-1]:.3g} V about ref")
+    k = change[0]
+    return levels[k] - balance[k] * (levels[k + 1] - levels[k]) / (balance[k + 1] - balance[k])
 
 
 # ---------------------------------------------------------------------------
@@ -296,24 +325,31 @@ def fit_blocks(env):
     if not params["c_p"] >= 0:
         fail(f"capacitance at g ({capacitance['cg']:.5g} F) is below Cin plus Cf")
 
-    # g swept against ref, and f swept with g on ref (across is -f)
-    for name, sign, side in (("fb_pr.dat", 1, "ref"), ("fb_prf.dat", -1, "out")):
-        sweep = read_columns(name, "v-sweep", ["v-sweep", "i"], 20)
-        law = fit_pseudo_resistor(sign * sweep[:, 0], -sweep[:, 1], side)
-        params.update({f"{key}_{side}": value for key, value in law.items()})
+    # g swept with f on ref, and f swept with g on ref; the sources read the
+    # current into g, which leaves through the pseudo-resistor towards f
+    g_sweep = read_columns("fb_pr.dat", "v-sweep", ["v-sweep", "i"], 20) * [1, -1]
+    f_sweep = read_columns("fb_prf.dat", "v-sweep", ["v-sweep", "i"], 20) * [1, -1]
+    law = fit_pseudo_resistor(g_sweep, f_sweep, thermal)
+    params.update(law)
 
-    # OTA at the channel's input level
+    # OTA at the reference level, its gate current over the input level
     simulate(ROOT / "benches/model/fit_ota.sp", run_dir, header, netlist,
              v_cm=ref_level, cload=5e-12 + params["c_f"])
     op = read_columns("ota_op.dat", "vdd", ["vdd", "out", "in", "idd", "igp", "ign", "hi", "lo"], 1)[0]
     params["v_out_mid"] = op[2]
     params["v_os"] = op[2] - op[1]
     params["i_supply"] = -op[3]
-    params["i_gate_p"] = op[4]
-    params["i_gate_n"] = -op[5]
     params["v_out_max"] = op[6]
     params["v_out_min"] = op[7]
     params["v_lin"] = 2 * SLOPE_FACTOR * thermal
+
+    # Gate currents where the channel sits, not at ref: the non-inverting
+    # input rises until its pseudo-resistor carries the gate current.
+    gate = read_columns("ota_gate.dat", "v-sweep", ["v-sweep", "igp", "ign"], 10)
+    level = quiescent_level(law, thermal, gate[:, 0] - ref_level, gate[:, 1])
+    params["i_gate_p"] = float(np.interp(level, gate[:, 0] - ref_level, gate[:, 1]))
+    params["i_gate_n"] = float(np.interp(level, gate[:, 0] - ref_level, -gate[:, 2]))
+    print(f"quiescent_input_mv = {1e3 * level:.6g}")
 
     path, names, data = read_wrdata("ota_tian.dat", "frequency",
                                     ["frequency", "v1", "v1", "i1", "i1", "v2", "v2", "i2", "i2"], 20)
@@ -336,8 +372,7 @@ def fit_blocks(env):
 
 
 def model_card(params, path, name="stride_fit"):
-    order = ["c_in", "c_f", "c_p", "i_pr_ref", "v_pos_ref", "v_neg_ref",
-             "i_pr_out", "v_pos_out", "v_neg_out", "i_gate_p", "i_gate_n",
+    order = ["c_in", "c_f", "c_p", "a_n", "a_p", "n_p", "i_gate_p", "i_gate_n",
              "a0", "f_p1", "f_z", "f_rz", "f_0", "q", "v_os", "v_lin", "v_cm_knee", "v_cm_slope",
              "v_out_min", "v_out_max", "v_out_mid", "s_white", "k_flicker", "alpha_flicker",
              "ref_ratio", "r_ref", "c_ref", "i_supply"]
@@ -377,6 +412,7 @@ def agreement(env, params, transistor_ceiling):
     print(f"tail_ceiling_model_v = {saturation_ceiling(params):.6g}")
     print(f"tail_ceiling_transistor_v = {transistor_ceiling:.6g}")
     print(f"bw_error_pct = {100 * abs(model['f_high_hz'] / transistors['f_high_hz'] - 1):.6g}")
+    print(f"f_low_error_pct = {100 * abs(model['f_low_hz'] / transistors['f_low_hz'] - 1):.6g}")
 
 
 def step_record(env, ceiling):

@@ -34,21 +34,27 @@ def main():
     parser = argparse.ArgumentParser(description="Supply and common-mode rejection.")
     parser.add_argument("file", help="wrdata file: frequency, then dm, cm and ps (complex) "
                                      "for each electrode placement")
-    parser.add_argument("--freq", type=float, default=50.0, metavar="HZ",
-                        help="frequency of the figures (default 50)")
+    parser.add_argument("--freq", type=float, action="append", metavar="HZ",
+                        help="frequency of a set of figures (repeatable, default 50)")
     parser.add_argument("--placements", nargs="+", metavar="NAME",
                         help="names of the placements, in file order, to print each one's figures")
     parser.add_argument("--matched", metavar="NAME",
                         help="placement with equal electrodes, printed but left out of the worst")
     args = parser.parse_args()
 
+    points = args.freq or [50.0]
+    tags = [f"{point:g}".replace(".", "p") for point in points]
+    if len(set(tags)) != len(tags):
+        fail(f"--freq values repeat a figure name: {' '.join(tags)}")
+
     path, names, data = read_wrdata(args.file, "frequency", ["frequency", "re", "im"], 2)
     freq = data[:, 0]
     check_scale(path, freq, strict=True)
     if freq[0] <= 0:
         fail(f"{path} frequency must be positive")
-    if not freq[0] <= args.freq <= freq[-1]:
-        fail(f"--freq {args.freq:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    for point in points:
+        if not freq[0] <= point <= freq[-1]:
+            fail(f"--freq {point:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
 
     # Three complex vectors a placement
     vectors = data.shape[1] - 1
@@ -65,30 +71,34 @@ def main():
     if args.matched and count == 1:
         fail("--matched leaves no placement for the worst figures")
 
-    results = []
+    transfers = []
     for placement in range(count):
-        gains = {}
+        found = {}
         for offset, expected in enumerate(RUNS):
             first = 1 + 2 * (len(RUNS) * placement + offset)
             check_complex(path, names, first)
             if run_name(names[first]) != expected:
                 fail(f"{path} column {first + 1} is {names[first]}, expected {expected} of placement "
                      f"{placement + 1}")
-            values = data[:, first] + 1j * data[:, first + 1]
-            gains[expected] = gain_at(path, freq, values, args.freq, names[first])
-        results.append((gains["dm"], gains["dm"] - gains["cm"], gains["dm"] - gains["ps"]))
+            found[expected] = (data[:, first] + 1j * data[:, first + 1], names[first])
+        transfers.append(found)
 
-    # Worst placement
-    tag = f"{args.freq:g}".replace(".", "p")
+    # Worst placement, at each frequency
     labels = args.placements or [str(placement + 1) for placement in range(count)]
-    judged = [result for label, result in zip(labels, results) if label != args.matched]
-    gain, cmrr, psrr = (min(column) for column in zip(*judged))
-    print(f"gain_{tag}hz_db = {gain:.6g}")
-    print(f"cmrr_{tag}hz_db = {cmrr:.6g}")
-    print(f"psrr_{tag}hz_db = {psrr:.6g}")
-    for label, (_, cmrr, psrr) in zip(args.placements or [], results):
-        print(f"cmrr_{label}_{tag}hz_db = {cmrr:.6g}")
-        print(f"psrr_{label}_{tag}hz_db = {psrr:.6g}")
+    for point, tag in zip(points, tags):
+        results = []
+        for found in transfers:
+            gains = {name: gain_at(path, freq, values, point, header)
+                     for name, (values, header) in found.items()}
+            results.append((gains["dm"], gains["dm"] - gains["cm"], gains["dm"] - gains["ps"]))
+        judged = [result for label, result in zip(labels, results) if label != args.matched]
+        gain, cmrr, psrr = (min(column) for column in zip(*judged))
+        print(f"gain_{tag}hz_db = {gain:.6g}")
+        print(f"cmrr_{tag}hz_db = {cmrr:.6g}")
+        print(f"psrr_{tag}hz_db = {psrr:.6g}")
+        for label, (_, cmrr, psrr) in zip(args.placements or [], results):
+            print(f"cmrr_{label}_{tag}hz_db = {cmrr:.6g}")
+            print(f"psrr_{label}_{tag}hz_db = {psrr:.6g}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 from wrdata import check_scale, fail, figure_label, read_wrdata
 
 COLUMNS = ["time", "vout", "margin"]
-OUTPUT_LIMIT = 0.2
+OUTPUT_LIMIT = 0.1     # V, the 100 mV of the row output_level
 
 
 # ---------------------------------------------------------------------------

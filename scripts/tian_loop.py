@@ -36,10 +36,16 @@ def interpolate(values, index, fraction):
 
 def main():
     parser = argparse.ArgumentParser(description="Loop gain and margins from a Tian probe.")
-    parser.add_argument("file", help="wrdata file: frequency, v1, i1, v2, i2 (complex)")
+    parser.add_argument("files", nargs="+",
+                        help="wrdata files: frequency, v1, i1, v2, i2 (complex), one a loop state "
+                             "(for example one a frozen chopper phase); each prints its own figures")
     args = parser.parse_args()
+    for name in args.files:
+        margins(name)
 
-    path, names, data = read_wrdata(args.file, "frequency", COLUMNS, 3)
+
+def margins(name):
+    path, names, data = read_wrdata(name, "frequency", COLUMNS, 3)
     for first in (1, 3, 5, 7):
         check_complex(path, names, first)
     freq = data[:, 0]

@@ -22,24 +22,6 @@ CELLS = ["stride_ota", "stride_ota_miller", "stride_bias", "stride_prbias", "str
 # Helpers
 # ---------------------------------------------------------------------------
 
-def psrr_case(tmp_path, freq, signal, supply, name="psrr.dat"):
-    columns = [("frequency", freq)] + complex_pair("signal", signal) + complex_pair("supply", supply)
-    return write_wrdata(tmp_path / name, columns)
-
-
-def low_pass(freq, gain, corner):
-    return gain / (1 + 1j * freq / corner)
-
-
-def supply_path(freq):
-    # 0.001 flat, rising 20 dB a decade above 200 Hz
-    return 1e-3 * (1 + 1j * freq / 200.0)
-
-
-def expected_db(freq):
-    return 20 * np.log10(abs(low_pass(freq, 50.0, 2000.0)) / abs(supply_path(freq)))
-
-
 def schematic_netlist():
     # the cells as signoff hands them to the command
     return "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
@@ -53,65 +35,6 @@ def devices(subcircuit):
         if words and not words[0].startswith((".", "*")):
             found[words[0]] = words
     return found
-
-
-# ---------------------------------------------------------------------------
-# compensation_psrr.py
-# ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("per_decade", [10, 40])
-def test_psrr_known_answer(tmp_path, per_decade):
-    freq = log_sweep(1.0, 1e5, per_decade)
-    psrr_case(tmp_path, freq, low_pass(freq, 50.0, 2000.0), supply_path(freq))
-    result = figures(run("compensation_psrr.py", "psrr.dat", run_dir=tmp_path))
-    assert set(result) == {"psrr_50hz_db", "psrr_1khz_db"}
-    assert result["psrr_50hz_db"] == pytest.approx(expected_db(50.0), abs=0.05)
-    assert result["psrr_1khz_db"] == pytest.approx(expected_db(1000.0), abs=0.05)
-
-
-def test_psrr_swapped_transfers_turn_negative(tmp_path):
-    freq = log_sweep(1.0, 1e5, 20)
-    psrr_case(tmp_path, freq, supply_path(freq), low_pass(freq, 50.0, 2000.0))
-    result = figures(run("compensation_psrr.py", "psrr.dat", run_dir=tmp_path))
-    assert result["psrr_50hz_db"] == pytest.approx(-expected_db(50.0), abs=0.05)
-
-
-def test_psrr_other_frequencies(tmp_path):
-    freq = log_sweep(1.0, 1e5, 20)
-    psrr_case(tmp_path, freq, low_pass(freq, 50.0, 2000.0), supply_path(freq))
-    result = figures(run("compensation_psrr.py", "psrr.dat", "--at", 2500, "--at", 2000, "--at", 0.5e1,
-                         run_dir=tmp_path))
-    assert result["psrr_2500hz_db"] == pytest.approx(expected_db(2500.0), abs=0.05)
-    assert result["psrr_2khz_db"] == pytest.approx(expected_db(2000.0), abs=0.05)
-    assert result["psrr_5hz_db"] == pytest.approx(expected_db(5.0), abs=0.05)
-
-
-@pytest.mark.parametrize("extra", [["--at", 2e5], ["--at", 0.5], ["--at", 50, "--at", 50]])
-def test_psrr_unusable_request(tmp_path, extra):
-    freq = log_sweep(1.0, 1e5, 20)
-    psrr_case(tmp_path, freq, low_pass(freq, 50.0, 2000.0), supply_path(freq))
-    assert_failed(run("compensation_psrr.py", "psrr.dat", *extra, run_dir=tmp_path))
-
-
-def test_psrr_supply_never_applied(tmp_path):
-    freq = log_sweep(1.0, 1e5, 20)
-    psrr_case(tmp_path, freq, low_pass(freq, 50.0, 2000.0), np.zeros(len(freq)))
-    assert_failed(run("compensation_psrr.py", "psrr.dat", run_dir=tmp_path))
-
-
-def test_psrr_broken_input(tmp_path):
-    freq = log_sweep(1.0, 1e5, 20)
-    signal = low_pass(freq, 50.0, 2000.0)
-    text = psrr_case(tmp_path, freq, signal, supply_path(freq)).read_text()
-    write_wrdata(tmp_path / "one.dat", [("frequency", freq)] + complex_pair("signal", signal))
-    write_wrdata(tmp_path / "real.dat", [("frequency", freq), ("signal", abs(signal)),
-                                         ("supply", abs(supply_path(freq)))])
-    lines = text.splitlines()
-    lines[10] = lines[10].replace("e", "x", 1)
-    (tmp_path / "garbled.dat").write_text("\n".join(lines) + "\n")
-    (tmp_path / "empty.dat").write_text("")
-    for name in ("one.dat", "real.dat", "garbled.dat", "empty.dat", "absent.dat"):
-        assert_failed(run("compensation_psrr.py", name, run_dir=tmp_path))
 
 
 # ---------------------------------------------------------------------------

@@ -651,6 +651,39 @@ def test_ecg_beat_inside_settling_time(tmp_path):
     assert_failed(run("ecg_gain.py", "ecg.dat", run_dir=tmp_path))
 
 
+def test_ecg_excerpt_is_committed(tmp_path):
+    output = tmp_path / "excerpt.inc"
+    subprocess.run([sys.executable, str(SCRIPTS / "make_ecg.py"), "--start", "0.3467", "--duration",
+                    "0.1", "--delay-param", "ecg_delay", "--output", str(output)],
+                   cwd=ROOT, check=True, timeout=60)
+    committed = (CASES / "ecg_excerpt.inc").read_text()
+    assert output.read_text() == committed
+    assert committed.splitlines()[-1] == "+ ) td={ecg_delay}"
+
+    # The R wave of the full record lies 70 ms into the excerpt
+    numbers = []
+    for line in committed.splitlines()[3:-1]:
+        numbers += [float(field) for field in line.lstrip("+").split()]
+    time, level = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert time[np.argmax(level)] == pytest.approx(0.5 * 60 / 72 - 0.3467, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("settle, gain", [(0.05, 50.0), (0.02, 25.0)])
+def test_ecg_gain_settle_option(tmp_path, settle, gain):
+    # The excerpt's one beat, played 30 ms late, counts with any settle time before it
+    pwl_time, pwl_level = ecg_record()
+    keep = (pwl_time >= 0.3467) & (pwl_time <= 0.4467)
+    pwl_time, pwl_level = pwl_time[keep] - 0.3467 + 0.03, pwl_level[keep]
+    time = np.linspace(0, 0.13, 5000)
+    vin = np.interp(time, pwl_time, pwl_level)
+    write_wrdata(tmp_path / "ecg.dat", [("time", time), ("vin", vin), ("vout", gain * vin)])
+    result = figures(run("ecg_gain.py", "ecg.dat", "--settle", settle, run_dir=tmp_path))
+    assert result["gain_db"] == pytest.approx(20 * np.log10(gain), abs=0.01)
+    assert result["beats"] == 1
+    assert_failed(run("ecg_gain.py", "ecg.dat", "--settle", 0.11, run_dir=tmp_path))
+    assert_failed(run("ecg_gain.py", "ecg.dat", "--settle", 0.5, run_dir=tmp_path))
+
+
 # ---------------------------------------------------------------------------
 # step_recovery.py
 # ---------------------------------------------------------------------------
@@ -673,10 +706,11 @@ def ramp(start, stop, begin, end):
 
 
 @pytest.mark.parametrize("vout, margin, dead, least", [
-    (decay(0.8, 2e-3), ramp(0.1, 0.1, 0, 1), 2e-3 * np.log(4), 100.0),
-    (decay(-0.8, 2e-3), ramp(0.1, 0.1, 0, 1), 2e-3 * np.log(4), 100.0),
-    (decay(0.1, 2e-3), ramp(-0.05, 0.05, STEP, STEP + 10e-3), 5e-3, -50.0),
-    (decay(0.8, 4e-3), ramp(-0.05, 0.05, STEP, STEP + 4e-3), 4e-3 * np.log(4), -50.0),
+    (decay(0.8, 2e-3), ramp(0.1, 0.1, 0, 1), 2e-3 * np.log(8), 100.0),
+    (decay(-0.8, 2e-3), ramp(0.1, 0.1, 0, 1), 2e-3 * np.log(8), 100.0),
+    (decay(0.05, 2e-3), ramp(-0.05, 0.05, STEP, STEP + 10e-3), 5e-3, -50.0),
+    (decay(0.8, 4e-3), ramp(-0.05, 0.05, STEP, STEP + 4e-3), 4e-3 * np.log(8), -50.0),
+    (decay(0.15, 2e-3), ramp(0.1, 0.1, 0, 1), 2e-3 * np.log(1.5), 100.0),
     (lambda t: np.where(t < 0.5e-3, 0.5, 0.0), ramp(0.08, 0.08, 0, 1), 0.0, 80.0),
 ])
 def test_step_recovery(tmp_path, vout, margin, dead, least):
@@ -699,13 +733,13 @@ def test_step_dead_time_unknown(tmp_path, vout, step):
 def test_step_worst_of_several_files(tmp_path, order):
     # The slow record has the longer dead time, the shallow one the lower margin
     step_case(tmp_path, decay(0.8, 4e-3), ramp(0.1, 0.1, 0, 1), name="step-slow.pos.dat")
-    step_case(tmp_path, decay(0.1, 2e-3), ramp(-0.05, 0.05, STEP, STEP + 2e-3), name="step_shallow.dat")
+    step_case(tmp_path, decay(0.05, 2e-3), ramp(-0.05, 0.05, STEP, STEP + 2e-3), name="step_shallow.dat")
     names = ["step-slow.pos.dat", "step_shallow.dat"][::order]
     result = figures(run("step_recovery.py", "--step", STEP, *names, run_dir=tmp_path))
     assert set(result) == {"step_slow_pos_dead_time_s", "step_slow_pos_least_margin_mv",
                            "step_shallow_dead_time_s", "step_shallow_least_margin_mv",
                            "dead_time_s", "least_margin_mv"}
-    assert result["step_slow_pos_dead_time_s"] == pytest.approx(4e-3 * np.log(4), rel=0.01)
+    assert result["step_slow_pos_dead_time_s"] == pytest.approx(4e-3 * np.log(8), rel=0.01)
     assert result["step_slow_pos_least_margin_mv"] == pytest.approx(100.0, abs=0.5)
     assert result["step_shallow_dead_time_s"] == pytest.approx(1e-3, rel=0.01)
     assert result["step_shallow_least_margin_mv"] == pytest.approx(-50.0, abs=0.5)

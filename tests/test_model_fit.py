@@ -90,22 +90,56 @@ def test_noise_outside_band_fails():
 # Pseudo-resistor law
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("v_pos, v_neg", [(0.025, 0.040), (0.040, 0.025)])
-def test_pseudo_resistor_unequal_sides(v_pos, v_neg):
+THERMAL = 0.02585
+
+
+def law_sweeps(a_n, a_p, n_p):
     volts = np.arange(-0.35, 0.3501, 0.005)
-    current = model_fit.pseudo_resistor(volts, 1.2e-14, v_pos, v_neg)
-    fitted = model_fit.fit_pseudo_resistor(volts, current, "ref")
-    assert close(fitted["i_pr"], 1.2e-14, 0.02)
-    assert close(fitted["v_pos"], v_pos, 0.02)
-    assert close(fitted["v_neg"], v_neg, 0.02)
+    g_sweep = np.column_stack([volts, model_fit.pseudo_resistor(volts, 0.0, a_n, a_p, n_p, THERMAL)])
+    f_sweep = np.column_stack([volts, model_fit.pseudo_resistor(0.0, volts, a_n, a_p, n_p, THERMAL)])
+    return g_sweep, f_sweep
+
+
+@pytest.mark.parametrize("a_n, a_p", [(1.1e-14, 3.0e-15), (3.0e-15, 1.1e-14)])
+def test_pseudo_resistor_unequal_devices(a_n, a_p):
+    fitted = model_fit.fit_pseudo_resistor(*law_sweeps(a_n, a_p, 1.6), THERMAL)
+    assert close(fitted["a_n"], a_n, 0.02)
+    assert close(fitted["a_p"], a_p, 0.02)
+    assert close(fitted["n_p"], 1.6, 0.02)
+
+
+def test_pseudo_resistor_sweeps_in_either_order():
+    # The two sweeps are not interchangeable: swapped, the pfet's body term
+    # sits on the wrong terminal and the fit lands elsewhere or fails.
+    g_sweep, f_sweep = law_sweeps(1.1e-14, 3.0e-15, 1.6)
+    try:
+        fitted = model_fit.fit_pseudo_resistor(f_sweep, g_sweep, THERMAL)
+    except SystemExit:
+        return
+    assert not close(fitted["a_p"], 3.0e-15, 0.02) or not close(fitted["n_p"], 1.6, 0.02)
 
 
 def test_pseudo_resistor_reversed_sign_fails():
     # A sweep read with the wrong current sign has no point of either sign
-    volts = np.arange(-0.35, 0.3501, 0.005)
-    current = -model_fit.pseudo_resistor(volts, 1.2e-14, 0.03, 0.03)
+    g_sweep, f_sweep = law_sweeps(1.1e-14, 3.0e-15, 1.6)
+    g_sweep[:, 1] *= -1
     with pytest.raises(SystemExit):
-        model_fit.fit_pseudo_resistor(volts, current, "out")
+        model_fit.fit_pseudo_resistor(g_sweep, f_sweep, THERMAL)
+
+
+def test_quiescent_level_known_answer():
+    # With the nfet alone, a_n (1 - exp(-v / UT)) = i has v = -UT ln(1 - i / a_n)
+    law = {"a_n": 1e-14, "a_p": 1e-30, "n_p": 1.5}
+    levels = np.arange(-0.05, 0.2, 0.002)
+    level = model_fit.quiescent_level(law, THERMAL, levels, np.full_like(levels, 5e-15))
+    assert level == pytest.approx(-THERMAL * np.log(1 - 0.5), abs=2e-4)
+
+
+def test_quiescent_level_out_of_reach_fails():
+    law = {"a_n": 1e-14, "a_p": 1e-30, "n_p": 1.5}
+    levels = np.arange(-0.05, 0.2, 0.002)
+    with pytest.raises(SystemExit):
+        model_fit.quiescent_level(law, THERMAL, levels, np.full_like(levels, 2e-14))
 
 
 # ---------------------------------------------------------------------------
@@ -160,3 +194,18 @@ def test_environment_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit):
         model_fit.environment()
+
+
+# ---------------------------------------------------------------------------
+# Step comparison
+# ---------------------------------------------------------------------------
+
+import compare_steps                                       # noqa: E402
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (1.0, 2.0, True), (1.0, 2.1, False), (0.0, 0.0, True), (0.0, 0.1, False), (0.3, 0.1, False),
+])
+def test_step_agreement_either_order(first, second, expected):
+    assert compare_steps.agree(first, second) is expected
+    assert compare_steps.agree(second, first) is expected

@@ -122,6 +122,24 @@ def test_ngspice_controlled_sources(tmp_path):
     assert result["psrr_50hz_db"] == pytest.approx(20 * np.log10(50.0 / 0.001), abs=0.01)
 
 
+def test_several_frequencies(tmp_path):
+    # A low-pass signal path against a supply path rising above 200 Hz: the
+    # rejection at 1 kHz sits below that at 50 Hz by the known amount.
+    freq = sweep(1.0, 10e3)
+    signal = 50.0 / (1 + 1j * freq / 2000.0)
+    supply = 1e-3 * (1 + 1j * freq / 200.0)
+    case = {"dm": signal, "cm": 1e-4 * np.ones_like(freq), "ps": supply}
+    write_case(tmp_path / "rejection.dat", freq, [case])
+    result = figures(run("rejection.dat", "--freq", 50, "--freq", 1000, cwd=tmp_path))
+
+    def expected(at):
+        return 20 * np.log10(abs(50.0 / (1 + 1j * at / 2000.0)) / abs(1e-3 * (1 + 1j * at / 200.0)))
+    assert result["psrr_50hz_db"] == pytest.approx(expected(50.0), abs=0.05)
+    assert result["psrr_1000hz_db"] == pytest.approx(expected(1000.0), abs=0.05)
+    assert result["psrr_50hz_db"] - result["psrr_1000hz_db"] > 10
+    assert len(result) == 6
+
+
 # ---------------------------------------------------------------------------
 # Inputs that must fail
 # ---------------------------------------------------------------------------
@@ -160,6 +178,8 @@ def test_source_never_applied(tmp_path):
 @pytest.mark.parametrize("extra", [
     ["--freq", 5],
     ["--freq", 2000],
+    ["--freq", 50, "--freq", 2000],
+    ["--freq", 50, "--freq", 50.0],
     ["--placements", "inn", "inp"],
     ["--placements", "in-n"],
     ["--placements", "inn", "--matched", "inp"],

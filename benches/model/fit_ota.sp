@@ -61,6 +61,10 @@ optran 1 1 1 0 0 0
 op
 let sweep_top = v(vdd) - 0.02
 set sweep_top = $&sweep_top
+let gate_low = v(gpin) - 0.05
+set gate_low = $&gate_low
+let gate_high = v(gpin) + 0.2
+set gate_high = $&gate_high
 wrdata ota_op.dat v(out) v(gpin) i(Vdd) i(Vin) i(Vprb) v(outhi) v(outlo)
 
 * Tian probe, voltage then current injection
@@ -75,6 +79,10 @@ alter @Iprb[acmag] = 0
 noise v(out) Vin dec 10 1 100k
 setplot previous
 wrdata ota_noise.dat inoise_spectrum
+
+* gate currents of the follower over the channel's reach of input levels
+dc Vin $gate_low $gate_high 0.002
+wrdata ota_gate.dat i(Vin) i(Vprb)
 
 * common-mode sweep of the second follower
 dc Vsw 0.1 $sweep_top 0.002
