@@ -7,7 +7,7 @@ CONFIG   := signoff/stride.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup test tt layout rules layout-png model signoff plots step crossings mismatch model-records compensation clean
+.PHONY: setup test tt chop-tt logic layout rules layout-png model signoff plots step crossings mismatch model-records compensation clean
 
 # ----------------------------------------------------------------------------
 # set-up, Python packages the scripts and tests import
@@ -28,6 +28,17 @@ tt: setup
 	signoff sim $(CONFIG) channel_ac --corner tt
 	signoff sim $(CONFIG) channel_tran --corner tt
 	signoff sim $(CONFIG) channel_ecg --corner tt
+
+# the chopped channel's main job at tt, clocked, from the schematic
+chop-tt: setup
+	signoff sim signoff/stride_chop.toml chop_tran --corner tt --samples 0
+
+# ----------------------------------------------------------------------------
+# clock controller: synthesis onto sg13g2 and its SPICE netlist
+# ----------------------------------------------------------------------------
+logic:
+	yosys -q -p "tcl scripts/stride_chop_ctrl_synth.tcl build/logic/stride_chop_ctrl.v"
+	$(PYTHON) scripts/gates_to_spice.py build/logic/stride_chop_ctrl.v cells/stride_chop_ctrl.spice
 
 # ----------------------------------------------------------------------------
 # drawn OTA, the project's own layout rules on it, and its picture
@@ -57,6 +68,8 @@ signoff: setup rules model
 	signoff run $(CONFIG)
 	signoff run signoff/stride_ota.toml
 	signoff run signoff/stride_step.toml
+	signoff run signoff/stride_schematic.toml
+	signoff run signoff/stride_chop.toml
 
 # ----------------------------------------------------------------------------
 # runs outside CI, each recorded in doc/records with its failures

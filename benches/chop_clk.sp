@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * Clock edges fall on whole periods, so rst_n rises a quarter period after
 * the fifth rising edge, away from every edge. The run stops half a period
-* after the 296th edge, and the supply current is averaged over the last 32
+* after the 76th edge, and the supply current is averaged over the last 32
 * periods, once settle has fallen and the counter has stopped.
 .param period = {1 / 32768}
 .param release = {4.25 * period}
@@ -17,14 +17,17 @@ Vctrl vctrl 0     dc {vdd}
 Vdrv  vdrv  0     dc {vdd}
 
 * ----------------------------------------------------------------------------
-* clock, reset and overload through 1 kohm with 10 ns edges
+* clock, reset and overload through 1 kohm and 20 fF of wire, 10 ns edges
 * ----------------------------------------------------------------------------
 Vclk  clks  0     pulse(0 {vdd} 0 10n 10n {period / 2 - 10n} {period})
 Rclk  clks  clk   1k
+Cclk  clk   0     20f
 Vrst  rsts  0     pwl(0 0 {release} 0 {release + 10n} {vdd})
 Rrst  rsts  rst_n 1k
+Crst  rst_n 0     20f
 Vovld ovlds 0     dc 0
 Rovld ovlds ovld  1k
+Covld ovld  0     20f
 
 * ----------------------------------------------------------------------------
 * controller and driver
@@ -71,21 +74,21 @@ end
 * reset, settle count and idle periods
 * ----------------------------------------------------------------------------
 save clk rst_n chop settle p1 p1b p2 p2b vctrl load i(Vctrl) i(Vdrv)
-tran 0.5u 9.048461914m
+tran 0.5u 2.334594727m
 let stopped = time[length(time) - 1]
-if stopped lt 9.048e-3
+if stopped lt 2.3345e-3
   echo ERROR: chop_clk transient stopped at $&stopped s
   quit 1
 end
 
 * ----------------------------------------------------------------------------
-* supply current, periods 264.5 to 296.5
+* supply current, periods 44.5 to 76.5
 * ----------------------------------------------------------------------------
 let ictrl = -i(Vctrl)
 let idrv = -i(Vdrv)
-meas tran ctrl_avg avg ictrl from=8.071899414m to=9.048461914m
-meas tran drv_avg avg idrv from=8.071899414m to=9.048461914m
-meas tran load_avg avg v(load) from=8.071899414m to=9.048461914m
+meas tran ctrl_avg avg ictrl from=1.358032227m to=2.334594727m
+meas tran drv_avg avg idrv from=1.358032227m to=2.334594727m
+meas tran load_avg avg v(load) from=1.358032227m to=2.334594727m
 let ctrl_na = 1e9 * ctrl_avg
 let drv_na = 1e9 * drv_avg
 let logic_na = ctrl_na + drv_na

@@ -6,7 +6,7 @@
 * excerpt between the electrodes from 2 ms after settle, inn at the body level
 * ----------------------------------------------------------------------------
 * The excerpt's R wave falls 70 ms in.
-.param ecg_delay = {settled + 2m}
+.param ecg_delay = {settled + 1m}
 .csparam ecg_delay = {ecg_delay}
 .include $ROOT/tests/cases/ecg_excerpt.inc
 Vbody ecgn  cm    0
@@ -21,8 +21,7 @@ Cen   cm    inn   47n
 set wr_singlescale
 set wr_vecnames
 * a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
-op
+optran 0 1 1 0 0 0
 
 let stop = ecg_delay + 100m
 tran 1u $&stop 0 1u

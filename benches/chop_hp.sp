@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * 1 mV step on inp 2 ms after settle, inn at the body level
 * ----------------------------------------------------------------------------
-.param step_at = {settled + 2m}
+.param step_at = {settled + 1m}
 .csparam step_at = {step_at}
 Vsp   sp    cm    pwl(0 0 {step_at} 0 {step_at + 10u} 1m)
 Vsn   sn    cm    dc 0
@@ -20,8 +20,7 @@ Cen   sn    inn   47n
 set wr_singlescale
 set wr_vecnames
 * a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
-op
+optran 0 1 1 0 0 0
 
 * 50 ms of decay, a third of the time constant of a 1 Hz corner
 let stop = step_at + 52m

@@ -47,11 +47,14 @@ Itrimp     0    xdut.gp  dc 0
 Itrimn     0    xdut.gn  dc 0
 .csparam phase = {phase}
 
-* SERVO BENCH RESISTORS
+* 100 Gohm across the servo's integrating capacitors sets its DC gain near
+* 1, so the frozen servo stays linear; its pole sits near 0.03 Hz, and its
+* noise is reported apart as a bench element
+Rbenchint xdut.xdsl.intp xdut.xdsl.intn 100g
 
 .control
 * a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
+optran 0 1 1 0 0 0
 set filetype=ascii
 
 * ----------------------------------------------------------------------------
@@ -84,8 +87,10 @@ if abs(error) >= 5m
   echo "chop_noise: the trim leaves the output $&error V from the reference"
   quit 1
 end
-echo "trim_pa = $&trim"
-echo "out_offset_mv = $&error"
+let trim_pa = 1e12 * trim
+let offset_mv = 1e3 * error
+echo "trim_pa = $&trim_pa"
+echo "out_offset_mv = $&offset_mv"
 
 * ----------------------------------------------------------------------------
 * noise up to past f_ch + 1 kHz, every contribution written

@@ -46,11 +46,11 @@ Cen   sn    inn   47n
 set wr_singlescale
 set wr_vecnames
 * a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
-op
+optran 0 1 1 0 0 0
 
-* settle, then 2 ms in normal mode
-let stop = settled + 2m
+* settle, then 1 ms in normal mode, and 2 us more because linearize
+* ends on the last whole step before the stop
+let stop = settled + 1m + 2u
 tran 1u $&stop 0 1u
 let vout = v(out) - v(ref)
 let vref = v(ref)

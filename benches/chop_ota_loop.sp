@@ -41,7 +41,7 @@ CL    out  0    {cload}
 
 .control
 * a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
+optran 0 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 
@@ -66,7 +66,7 @@ wrdata tian_p1.dat ac1.v(out) ac1.i(Vprb) ac2.v(out) ac2.i(Vprb)
 * ----------------------------------------------------------------------------
 alterparam phase1 = 0
 reset
-optran 1 1 1 0 0 0
+optran 0 1 1 0 0 0
 op
 let out_ref_p2_mv = 1000 * (v(out) - v(ref))
 print out_ref_p2_mv

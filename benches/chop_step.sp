@@ -6,7 +6,7 @@
 * +300 mV on inp 2 ms after settle, inn at the body level
 * ----------------------------------------------------------------------------
 * 1 ms edge, as in the unchopped channel's step bench
-.param step_at = {settled + 2m}
+.param step_at = {settled + 1m}
 .csparam step_at = {step_at}
 Vsp   sp    cm    pwl(0 0 {step_at} 0 {step_at + 1m} 0.3)
 Vsn   sn    cm    dc 0
@@ -24,8 +24,7 @@ Cen   sn    inn   47n
 set wr_singlescale
 set wr_vecnames
 * a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
-op
+optran 0 1 1 0 0 0
 
 let stop = step_at + 40m
 tran 1u $&stop 0 1u

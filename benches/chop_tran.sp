@@ -27,11 +27,11 @@ Cen   sn    inn   47n
 set wr_singlescale
 set wr_vecnames
 * a failed operating point must stop the run, never fall back to a transient one
-optran 1 1 1 0 0 0
-op
+optran 0 1 1 0 0 0
 
-* settle, 2 ms for the servo to leave its settle mode, then 20 ms of record
-let stop = settled + 22m
+* settle, 1 ms for the servo to leave its settle mode, then 20 ms of
+* record, and 2 us more because linearize ends on the last whole step
+let stop = settled + 21m + 2u
 tran 1u $&stop 0 1u
 linearize v(sp) v(sn) v(out) v(ref) v(vdd) i(Vdd)
 let vin  = v(sp) - v(sn)

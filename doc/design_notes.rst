@@ -519,3 +519,139 @@ its bandwidth was 0.7% to 7.5% off the transistors' (7.5% at ss_cold). The
 OTA's feed-forward through Cc puts a right-half-plane zero near 15 MHz, and
 the fit with both zeros brings every corner within 1% (stride run,
 model_fit).
+
+28 Bias mirrors in the margin list
+==================================
+
+With the bias devices added to channel_op's margin list, the cascode Mn2c
+of stride_bias sat inside triode at ss_cold, and the mirror drains under
+the cascode diode had no room at ff_hot. Mn2c is gone, because pc only sets
+a cascode gate and sits too low at ss_cold for a cascode under it, and the
+cascode diode Mr1 is a quarter of the density (1/80 um), so the mirror
+drains clear Vdsat at ff_hot. The pseudo-resistor pfets of stride_fb and
+stride_prbias are ten times wider, so bp clears the sink under it.
+
+29 Pseudo-resistor law with the wrong terminals
+===============================================
+
+The model's pseudo-resistor law took only the voltage across the device,
+fitted with one end held at ref, while in the channel both ends move
+relative to ref. The law is now one expression in V(g, ref) and V(f, ref),
+fitted to both sweeps of stride_fb at once at each corner, and the OTA's
+gate currents are taken at the channel's quiescent input level. The row
+model_highpass_agreement holds the model's high-pass corner within 15% of
+the transistors' at every corner.
+
+30 Dead time measured to the wrong level
+========================================
+
+The step benches ended the dead time when the output was back within
+0.2 V of ref, while the row output_level allows 100 mV. The dead time now
+ends within 100 mV of ref with every tail saturated, which lengthens it.
+
+31 Two supply-rejection benches
+===============================
+
+channel_psrr with compensation_psrr.py and channel_rejection with
+rejection.py both measured the supply transfer, so two benches and two
+scripts held one figure. One bench (channel_rejection) and one script
+(rejection.py) remain.
+
+32 First-stage output window of the chopped OTA
+===============================================
+
+At twice the unchopped first-stage current, o1 must stay above 0.32 V at
+ff_hot for the common-gate device and the mirror, and below 0.50 V at
+ss_hot for the pairs with their inputs 40 mV below ref. The first sizing
+left under 10 mV at one end. The pairs now run at a density that raises
+their Vsg by 80 mV, and M6 is long (0.3/8 um), since a long device's Vgs
+spreads least across corners, but not as long as 1/30 um, which left
+almost no margin.
+
+33 Level shift of the chopped mirror
+====================================
+
+t1 must sit above the mirror diode d1 so that the inn drains stay near o1.
+A diode-connected nmos there moved 0.16 V between ff_hot and ss_cold and
+put the inn devices out of saturation at ss_cold. A 41 um rhigh resistor
+drops 0.12 V at tt instead and tracks the current.
+
+34 Drain switches at minimum length
+===================================
+
+At ss_cold a 0.13 um nmos drain switch with its source near 0.45 V barely
+turns on and dropped 0.4 V. The switches are 1/0.5 um and drop 6 mV there.
+Six switches a phase are needed, not four, because pair A exchanges o1 and
+t1 while pairs B and C exchange their direct and indirect roles.
+
+35 Mirror noise of the chopped OTA
+==================================
+
+An unchopped mirror needs about 800 um2 a device for the noise budget, and
+that gate capacitance put the d1 pole far below the crossover. The mirror
+devices XM3 and XM4 now trade the diode and output roles every phase, so
+their flicker noise moves to the chopping frequency with that of the pairs.
+
+36 Pole-pair budget of the chopped OTA
+======================================
+
+The plan's hybrid-compensation budget asks for a pole pair with Q of at
+most 1 at 10 pF. With the chopped OTA's currents the pair has Q near 3.6,
+and the sizings tried inside the o1 window of note 32 left it above 1. The Tian
+loop gain is what the rows judge, and it gives 68 degrees at 10 pF and
+97 degrees at 2 pF at tt (chop_ota_loop, schematic), so the Q budget is
+dropped in favour of the margin.
+
+37 Settle after an electrode step
+=================================
+
+The plan runs the servo's settle mode only after reset. After a 300 mV
+electrode step the servo then recovers at its normal rate, a time constant
+of seconds, and the output stays saturated. A window comparator on out
+(stride_ovld) flags an output beyond the row output_level's range, and the
+controller restarts the settle count, so an electrode step settles like a
+reset.
+
+38 Frozen-phase operating point
+===============================
+
+Frozen in one phase, Cf and C_dsl block every DC path from the output to
+the OTA inputs, so the output rails at the OTA's offset and .noise and the
+loop probe see a saturated stage. chop_noise and chop_loop close a DC loop
+through 1 Tohm from out to the inverting input, and null the offset by
+bisection on a current into the other input. A bench resistor across each
+integrating capacitor of the servo holds it linear.
+
+39 Kit flip-flops in ngspice
+============================
+
+The clocked benches first simulated the controller as the kit's transistor
+cells. A single sg13g2_dfrbp_1 toggling at 32.768 kHz stopped ngspice with
+"timestep too small" at a random clock edge, 0.2 to 40 ms in, under every
+option set tried (gear and trap, maxord 1, reltol to 1e-5, chgtol to
+1e-16, trtol, itl4, gmin, rshunt, cshunt to 10 fF, KLU, newtrunc, a 1 ohm
+and a 1 kohm clock source, 10 and 50 ns edges and a smooth edge). The whole
+controller took 13 ms a time step, so a 30 ms clocked record would take
+hours. The 20 fF of wire capacitance on clk and rst_n, added first, did not
+help. The generated gate netlist now runs on event-driven models of the
+same kit cells (cells/sg13g2_stdcell_events.spice), with the same names and
+pins and the Liberty's leakage as a supply current, and Icarus checks the
+netlist against the kit's Verilog cells. The transistor cells stand in the
+pending list.
+
+40 Clocked run time
+===================
+
+The plan's estimate of a few minutes for 20 ms of clocked channel was low
+by about five times. chop_op, 8 ms of settle and 2 ms of record, took 5
+minutes at tt with reltol 1e-4, because the event models lower trtol to 1
+and half of its Newton iterations went to two operating points found by
+gmin stepping. The settle count is now 32 clock edges, which is about six
+time constants of the servo loop in settle mode, and the overload
+comparator holds settle for as long as the output is outside its window,
+so a long recovery is not cut short. xtrtol keeps trtol at its default,
+reltol is 1e-3 (chop_tran at tt with an ideal servo moved by 0.001 dB in
+gain and 0.03% in f_high against 1e-4), each run finds one operating point
+and tries plain Newton before gmin stepping, and the servo's integrating
+nodes start centred, since the operating point rails them with the output.
+chop_op then takes about 25 s and chop_tran about 4 minutes at tt.

@@ -2,8 +2,9 @@
 // stride_chop_ctrl.sv   chopping phase and settle timer
 // ============================================================================
 
+// 32 edges are about six time constants of the servo loop in settle mode
 module stride_chop_ctrl #(
-    parameter int SETTLE_EDGES = 256
+    parameter int SETTLE_EDGES = 32
 ) (
     input  logic clk,
     input  logic rst_n,

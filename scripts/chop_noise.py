@@ -26,10 +26,12 @@ BAND    = (1.0, 1000.0)
 
 # Between the input chopper and the drain chopper: the pairs, their tails,
 # the drain and mirror switches, the chopped mirror, the input bias and the
-# series resistance of the capacitors on the OTA inputs
+# series resistance of the capacitors on the OTA inputs. The servo buffers'
+# pairs, tails, mirrors and switches sit between their own choppers.
 CHOPPED = re.compile(r"\.xdut\.xota\.x(mt[abc]|m[abc]\d|m3|m4|s\w+)\."
                      r"|\.xdut\.xrb[pn]\."
-                     r"|\.xdut\.xc(inp|inn|fp|fn|dp|dn)\d*\.")
+                     r"|\.xdut\.xc(inp|inn|fp|fn|dp|dn)\d*\."
+                     r"|\.xdut\.xdsl\.xbuf[pn]\.x(m1|m2|ma|mb|mt|s[dm]\d|i\d)\.")
 
 # Bench elements, reported apart and left out of the total
 BENCH = re.compile(r"^onoise_r?bench|\.rbench|^rbench")

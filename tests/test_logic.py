@@ -297,3 +297,24 @@ def test_logic_missing_tool_fails(tmp_path):
     assert result.returncode != 0
     assert "failures =" not in result.stdout
     assert "not found" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Event-driven cell models against the kit's cells
+# ---------------------------------------------------------------------------
+
+def test_event_cells_match_kit_pins():
+    sys.path.insert(0, str(SCRIPTS))
+    from gates_to_spice import read_kit_pins
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = read_kit_pins(pdk / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    events = read_kit_pins(ROOT / "cells/sg13g2_stdcell_events.spice")
+    used = set()
+    for line in (ROOT / "cells/stride_chop_ctrl.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            used.add(fields[-1])
+    assert used, "the controller netlist holds no cell"
+    for cell in sorted(used):
+        assert cell in events, f"{cell} has no event-driven model"
+        assert events[cell] == kit[cell], f"{cell} pins differ from the kit's"

@@ -7,7 +7,7 @@
 module stride_chop_ctrl_tb;
 
     localparam realtime PERIOD       = 30517.578ns;
-    localparam int      SETTLE_EDGES = 256;
+    localparam int      SETTLE_EDGES = 32;
     localparam int      RANDOM_STEPS = 4000;
     localparam int      SHOWN        = 20;
 

@@ -1,0 +1,170 @@
+* chop_loop.sp   chopped channel's loop gain in each frozen phase, Tian probe at the OTA output
+.param cload=5p phase1=1
+
+* gmin 1e-18 S sits far below the input bias's conductance, and vntol 1 nV
+* keeps Newton iterating on the Gohm input nodes
+.option gmin=1e-18 vntol=1e-9 itl1=20000
+
+* ----------------------------------------------------------------------------
+* supply, reference current, electrodes at the body level
+* ----------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Iref  vdd  iref 10n
+Vcm   cm   0    {0.5*vdd}
+Rep   cm   inp  51k
+Cep   cm   inp  47n
+Ren   cm   inn  51k
+Cen   cm   inn  47n
+
+* ----------------------------------------------------------------------------
+* frozen phase, servo in its normal mode
+* ----------------------------------------------------------------------------
+Vp1   p1   0    {phase1*vdd}
+Vp1b  p1b  0    {(1-phase1)*vdd}
+Vp2   p2   0    {(1-phase1)*vdd}
+Vp2b  p2b  0    {phase1*vdd}
+Vset  settle 0  0
+
+* ----------------------------------------------------------------------------
+* channel, built from its blocks so that the probe sits inside the loop
+* ----------------------------------------------------------------------------
+Xbias  vdd 0 iref pb pc nc isnk isrc                 stride_bias
+Xref   vdd 0 ref                                     stride_ref
+Xchin  vdd 0 inp inn cp cn p1 p1b p2 p2b             stride_chopper wn=8u wp=16u
+XCinp1 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
+XCinp2 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
+XCinn1 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
+XCinn2 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
+Xchfb  vdd 0 ref fb fp fn p1 p1b p2 p2b              stride_chopper wn=1u wp=2u
+XCfp   gp  fp  cap_cmim  w=11.5e-6  l=11.5e-6
+XCfn   gn  fn  cap_cmim  w=11.5e-6  l=11.5e-6
+Xchdsl vdd 0 vdp vdn dp dn p1 p1b p2 p2b             stride_chopper wn=1u wp=2u
+XCdp   gp  dp  cap_cmim  w=57.7e-6  l=57.7e-6
+XCdn   gn  dn  cap_cmim  w=57.7e-6  l=57.7e-6
+Xrbp   gp  ref vdd 0 pb                              stride_rb
+Xrbn   gn  ref vdd 0 pb                              stride_rb
+Xota   vdd 0 gp gn pb pc nc p1 p1b p2 p2b out        stride_ota_chop
+Xdsl   vdd 0 fb ref settle p1 p1b p2 p2b pb vdp vdn  stride_dsl
+
+* parasitic estimates of the channel cell
+Cpar_cp  cp  0  80f
+Cpar_cn  cn  0  80f
+Cpar_dp  dp  0  40f
+Cpar_dn  dn  0  40f
+Cpar_fp  fp  0  2f
+Cpar_fn  fn  0  2f
+Cpar_gp  gp  0  30f
+Cpar_gn  gn  0  30f
+
+* probe between the OTA output and the rest of the loop
+Vprb  out  fb   dc 0 ac 1
+Iprb  0    out  dc 0 ac 0
+CL    out  0    {cload}
+Cref  ref  0    5p
+
+* ----------------------------------------------------------------------------
+* bench elements for the frozen DC point
+* ----------------------------------------------------------------------------
+* Frozen, no chopper moves the OTA's offset or the servo's correction away
+* from DC, and C_dsl and Cf block DC, so the bench holds the point itself.
+* 1 Tohm from the output to the inverting input (gn in phase 1, gp in phase
+* 2) closes a DC loop a thousand times weaker than the signal loop, and a
+* current into the other input, found by bisection, nulls the frozen offset.
+* Both sit on Gohm nodes and leave the loop gain above 1 Hz unchanged.
+Rbenchn  fb   gn   {phase1 == 1 ? 1e12 : 1e30}
+Rbenchp  fb   gp   {phase1 == 1 ? 1e30 : 1e12}
+Itrimp   0    gp   dc 0
+Itrimn   0    gn   dc 0
+
+* 100 Gohm across the servo's integrating capacitors sets its DC gain near
+* 1, so the frozen servo stays linear; its pole sits near 0.03 Hz
+Rbenchint xdsl.intp xdsl.intn 100g
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ----------------------------------------------------------------------------
+* phase 1: offset null by bisection, then voltage and current injection
+* ----------------------------------------------------------------------------
+optran 0 1 1 0 0 0
+let low = -100p
+let high = 100p
+let count = 0
+let error = 1
+while count < 40
+  let trim = (low + high) / 2
+  alter @Itrimp[dc] = $&trim
+  op
+  let error = v(out) - v(ref)
+  if abs(error) < 5m
+    break
+  end
+  if error > 0
+    let high = trim
+  else
+    let low = trim
+  end
+  let count = count + 1
+end
+if abs(error) >= 5m
+  echo "chop_loop: the trim leaves the output $&error V from the reference in phase 1"
+  quit 1
+end
+let trim_p1_pa = 1e12 * trim
+let out_ref_p1_mv = 1e3 * error
+print trim_p1_pa out_ref_p1_mv
+* the bisection's op runs share the plot count, so the ac plots are named
+ac dec 40 1 100meg
+set voltage_plot = $curplot
+alter @Vprb[acmag] = 0
+alter @Iprb[acmag] = 1
+ac dec 40 1 100meg
+set current_plot = $curplot
+wrdata tian_p1.dat {$voltage_plot}.v(out) {$voltage_plot}.i(Vprb) {$current_plot}.v(out) {$current_plot}.i(Vprb)
+
+alterparam phase1 = 0
+reset
+alter @Vprb[acmag] = 1
+alter @Iprb[acmag] = 0
+alter @Itrimp[dc] = 0
+
+* ----------------------------------------------------------------------------
+* phase 2: offset null by bisection, then voltage and current injection
+* ----------------------------------------------------------------------------
+optran 0 1 1 0 0 0
+let low = -100p
+let high = 100p
+let count = 0
+let error = 1
+while count < 40
+  let trim = (low + high) / 2
+  alter @Itrimn[dc] = $&trim
+  op
+  let error = v(out) - v(ref)
+  if abs(error) < 5m
+    break
+  end
+  if error > 0
+    let high = trim
+  else
+    let low = trim
+  end
+  let count = count + 1
+end
+if abs(error) >= 5m
+  echo "chop_loop: the trim leaves the output $&error V from the reference in phase 2"
+  quit 1
+end
+let trim_p2_pa = 1e12 * trim
+let out_ref_p2_mv = 1e3 * error
+print trim_p2_pa out_ref_p2_mv
+ac dec 40 1 100meg
+set voltage_plot = $curplot
+alter @Vprb[acmag] = 0
+alter @Iprb[acmag] = 1
+ac dec 40 1 100meg
+set current_plot = $curplot
+wrdata tian_p2.dat {$voltage_plot}.v(out) {$voltage_plot}.i(Vprb) {$current_plot}.v(out) {$current_plot}.i(Vprb)
+.endc
+.end

@@ -2,16 +2,27 @@
 
 Stride is the front-end channel of a wearable ECG and EMG patch chip. It is a
 capacitively coupled biopotential amplifier on IHP SG13G2, built from
-sg13_lv devices (the pseudo-resistors and their bias are still on sg13_hv
-devices, a listed departure), that gives 34 dB and at least 1 kHz of bandwidth into the
+sg13_lv devices, that gives 34 dB and at least 1 kHz of bandwidth into the
 5 pF sampling capacitor of an ADC, from a 1.0 V supply and under 1.5 uW. Its
 OTA has two stages with hybrid frequency compensation: three unbalanced pfet
 pairs in weak inversion set the share of signal current that returns through
 the compensation capacitor and the source of a common-gate device.
 
-## 1 Block diagram
+The project holds two channels. The unchopped channel (stride_channel) is
+signed off at four corners with its OTA drawn and extracted. It meets every
+row but noise, which is out of reach with its input gates DC-coupled to
+Tohm nodes, and its pseudo-resistors are still on sg13_hv devices, a listed
+departure. The chopped channel (stride_chop_channel) is the noise fix: the
+input is chopped at 16.384 kHz ahead of the input capacitors, the OTA
+carries a drain chopper that demodulates inside its first stage, and a DC
+servo sets the high-pass corner. It is a first cut, judged at tt, on
+schematic transistors with a small clock controller in synthesised logic.
 
-The channel is shown below. Each block is one hand-written SPICE subcircuit
+## 1 Block diagrams
+
+### 1.1 Unchopped channel
+
+The unchopped channel is shown below. Each block is one hand-written SPICE subcircuit
 in cells/. The OTA is also drawn (layout/stride_ota.py, a klayout.db script
 on the kit's PCells), and its extracted netlist is what the channel
 benches simulate.
@@ -42,7 +53,47 @@ The blocks and their ports are listed in the following table.
 | stride_ref | vdd vss ref | rhigh divider at 0.36 of the supply, cap_cmim decoupling |
 | stride_channel | vdd vss inp inn iref out ref | the channel |
 
+### 1.2 Chopped channel
+
+The chopped channel is shown below. Each analog block is one hand-written
+SPICE subcircuit in cells/, and the clock controller is
+rtl/stride_chop_ctrl.sv, synthesised onto the kit's sg13g2 cells.
+
+```
+                 CHin          Cin 10 pF
+  inp --+-- X ---- cp ---||--+---- gp --+------------------+
+  inn --+-- X ---- cn ---||--+---- gn --|  stride_ota_chop |-- out (5 pF ADC)
+                             |          |  drain, mirror   |
+                   Rb to ref +          |  choppers, Cc    |
+                             |          +------------------+
+                             +--||-- Cf 200 fF --- X CHfb --- out, ref
+                             +--||-- C_dsl 5 pF -- X CHdsl -- vdp, vdn <-- stride_dsl <-- out, ref
+                                                                            ^ settle
+  clk 32.768 kHz --> stride_chop_ctrl --> chop --> stride_clkdrv --> p1 p1b p2 p2b (every X)
+  rst_n ----------^        ^ ovld <-- stride_ovld <-- out
+```
+
+In phase 1 inp reaches gp, out drives the Cf on gn and vdp the C_dsl on gp.
+In phase 2 every chopper exchanges its pairs and the OTA's drain chopper
+inverts the OTA, so out less ref follows inp less inn in both phases. The
+flicker noise and offset of the input pairs, the mirror, Rb and the drain
+switches sit at 16.384 kHz, outside the band. The blocks and their ports
+are listed in the following table.
+
+| Block | Ports | Function |
+|---|---|---|
+| stride_chop_ctrl | vdd vss clk rst_n ovld chop settle | chopping phase at half the clock, settle held for 32 clock edges after reset or an overload |
+| stride_clkdrv | vdd vss chop p1 p1b p2 p2b | two non-overlapping phases with their complements, 14 ns gap at tt |
+| stride_chopper | vdd vss a b ya yb p1 p1b p2 p2b | four transmission gates (CHin, CHfb, CHdsl) |
+| stride_ota_chop | vdd vss inp inn pb pc nc p1 p1b p2 p2b out | stride_ota at twice its first-stage current, with six drain switches a phase and a chopped mirror |
+| stride_rb | g ref vdd vss pb | balanced pseudo-resistor of about 1 Gohm from an OTA input to ref |
+| stride_dsl | vdd vss out ref settle p1 p1b p2 p2b pb vdp vdn | Gm-C servo of out less ref with chopped class-AB buffers, time constant cut while settle is high |
+| stride_ovld | vdd vss out pb ovld | window comparator that restarts the settle count after an electrode step |
+| stride_chop_channel | vdd vss inp inn iref clk rst_n out ref | the chopped channel |
+
 ## 2 Results
+
+### 2.1 Unchopped channel
 
 The channel benches simulate the extracted OTA (drawn, DRC clean, LVS
 matched) inside the schematic channel, whose other blocks have estimated
@@ -115,19 +166,16 @@ transistors' (design failure notes, note 22), so the own row model_highpass
 judges a pessimistic figure.
 
 Two circuit faults are planted in stride.toml, each a patch of
-tests/faults applied to a copy: Cf left at the first cut's 300 fF, caught by
-model_highpass through the fitted Cf, and the divider's legs swapped, caught
-by reference_ratio. The layout fault of stride_ota.toml is caught by LVS.
+tests/faults applied to a copy: Cf left at the first cut's 300 fF
+(cf_first_cut_size), caught by the model's row model_gain through the fitted
+Cf, and one Cin plate left out (cin_plate_missing), caught by the row gain.
+The layout fault of stride_ota.toml (pair_b_well_on_tc) is caught by LVS.
 
 The compensation report (doc/compensation.rst, `make compensation`) gives the
 pair ratio, reference level and Cc with sweeps of their effect, and a plain
 Miller OTA at equal current beside stride_ota. The datasheet
 (doc/datasheet.rst, curves by `make plots`) collects the figures of this
 table, the supply and common-mode rejection at 50 Hz and the model's records.
-
-The channel contains no logic, so the specification's logic bench, its
-OpenROAD flow with slack at the slow and fast corners, and a planted logic
-fault do not apply, and none is built.
 
 Rows not met, and parts of the specification not built yet, stand in
 signoff/pending, which CI prints. The noise row is out of reach with
