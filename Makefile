@@ -7,7 +7,7 @@ CONFIG   := signoff/stride.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup test tt chop-tt logic layout rules layout-png model signoff plots step crossings mismatch model-records compensation clean
+.PHONY: setup test tt chop-tt chop-records logic layout rules layout-png model signoff plots step crossings mismatch model-records compensation clean
 
 # ----------------------------------------------------------------------------
 # set-up, Python packages the scripts and tests import
@@ -31,7 +31,7 @@ tt: setup
 
 # the chopped channel's main job at tt, clocked, from the schematic
 chop-tt: setup
-	signoff sim signoff/stride_chop.toml chop_tran --corner tt --samples 0
+	signoff sim verify/chop.toml chop_tran --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # clock controller: synthesis onto sg13g2 and its SPICE netlist
@@ -85,6 +85,10 @@ crossings: setup layout
 mismatch: setup layout
 	-signoff run verify/mismatch.toml
 	$(PYTHON) scripts/record_runs.py verify/mismatch.toml doc/records/mismatch.txt
+
+chop-records: setup
+	-signoff sim verify/chop.toml chop_op chop_tran chop_hp chop_ecg chop_step chop_loop chop_noise --corner tt --samples 0 --out build/chop_records 2>&1 | tee build/chop_records.log
+	$(PYTHON) scripts/chop_record.py build/chop_records.log doc/records/chop_tt.txt
 
 model-records: setup layout model
 	-signoff run verify/model.toml

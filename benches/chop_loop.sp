@@ -68,13 +68,17 @@ Cref  ref  0    5p
 * Frozen, no chopper moves the OTA's offset or the servo's correction away
 * from DC, and C_dsl and Cf block DC, so the bench holds the point itself.
 * 1 Tohm from the output to the inverting input (gn in phase 1, gp in phase
-* 2) closes a DC loop a thousand times weaker than the signal loop, and a
-* current into the other input, found by bisection, nulls the frozen offset.
-* Both sit on Gohm nodes and leave the loop gain above 1 Hz unchanged.
+* 2) closes a DC loop a thousand times weaker than the signal loop. A 1 nS
+* transconductance into the other input nulls the frozen offset. It senses
+* out through a 1 Mohm, 1 F low-pass, so above 1 uHz it leaves the loop
+* alone, while a fixed trim current in its place left Newton no operating
+* point.
 Rbenchn  fb   gn   {phase1 == 1 ? 1e12 : 1e30}
 Rbenchp  fb   gp   {phase1 == 1 ? 1e30 : 1e12}
-Itrimp   0    gp   dc 0
-Itrimn   0    gn   dc 0
+Rbenchlp out  lp   1meg
+Cbenchlp lp   0    1
+Gtrimp   gp   0    lp   ref  {phase1 == 1 ? 1n : 0}
+Gtrimn   gn   0    lp   ref  {phase1 == 1 ? 0 : 1n}
 
 * 100 Gohm across the servo's integrating capacitors sets its DC gain near
 * 1, so the frozen servo stays linear; its pole sits near 0.03 Hz
@@ -83,30 +87,15 @@ Rbenchint xdsl.intp xdsl.intn 100g
 .control
 set wr_singlescale
 set wr_vecnames
+* a failed operating point must stop the run, never fall back to a transient one
+optran 0 1 1 0 0 0
 
 * ----------------------------------------------------------------------------
-* phase 1: offset null by bisection, then voltage and current injection
+* phase 1: offset nulled, then voltage and current injection
 * ----------------------------------------------------------------------------
-optran 0 1 1 0 0 0
-let low = -100p
-let high = 100p
-let count = 0
-let error = 1
-while count < 40
-  let trim = (low + high) / 2
-  alter @Itrimp[dc] = $&trim
-  op
-  let error = v(out) - v(ref)
-  if abs(error) < 5m
-    break
-  end
-  if error > 0
-    let high = trim
-  else
-    let low = trim
-  end
-  let count = count + 1
-end
+op
+let trim = -1n * (v(lp) - v(ref))
+let error = v(out) - v(ref)
 if abs(error) >= 5m
   echo "chop_loop: the trim leaves the output $&error V from the reference in phase 1"
   quit 1
@@ -114,7 +103,7 @@ end
 let trim_p1_pa = 1e12 * trim
 let out_ref_p1_mv = 1e3 * error
 print trim_p1_pa out_ref_p1_mv
-* the bisection's op runs share the plot count, so the ac plots are named
+* the operating points share the plot count, so the ac plots are named
 ac dec 40 1 100meg
 set voltage_plot = $curplot
 alter @Vprb[acmag] = 0
@@ -123,35 +112,16 @@ ac dec 40 1 100meg
 set current_plot = $curplot
 wrdata tian_p1.dat {$voltage_plot}.v(out) {$voltage_plot}.i(Vprb) {$current_plot}.v(out) {$current_plot}.i(Vprb)
 
+* ----------------------------------------------------------------------------
+* phase 2: offset nulled, then voltage and current injection
+* ----------------------------------------------------------------------------
 alterparam phase1 = 0
 reset
 alter @Vprb[acmag] = 1
 alter @Iprb[acmag] = 0
-alter @Itrimp[dc] = 0
-
-* ----------------------------------------------------------------------------
-* phase 2: offset null by bisection, then voltage and current injection
-* ----------------------------------------------------------------------------
-optran 0 1 1 0 0 0
-let low = -100p
-let high = 100p
-let count = 0
-let error = 1
-while count < 40
-  let trim = (low + high) / 2
-  alter @Itrimn[dc] = $&trim
-  op
-  let error = v(out) - v(ref)
-  if abs(error) < 5m
-    break
-  end
-  if error > 0
-    let high = trim
-  else
-    let low = trim
-  end
-  let count = count + 1
-end
+op
+let trim = -1n * (v(lp) - v(ref))
+let error = v(out) - v(ref)
 if abs(error) >= 5m
   echo "chop_loop: the trim leaves the output $&error V from the reference in phase 2"
   quit 1

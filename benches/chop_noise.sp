@@ -1,5 +1,4 @@
 * chop_noise.sp   frozen-phase channel for the noise estimate
-.include $ROOT/cells/stride_chop_channel.spice
 .param phase=1
 
 * gmin 1e-18 S sits far below the servo's and the input bias's conductance,
@@ -20,31 +19,64 @@ Ren   sn    inn   51k
 Cen   sn    inn   47n
 
 * ----------------------------------------------------------------------------
-* channel, clock stopped, phase and normal mode held
+* channel in one frozen phase, built from its blocks
 * ----------------------------------------------------------------------------
-* The controller's chop and settle flops are overdriven by bench sources, so
-* the clock driver holds one phase and the servo sits in its normal mode.
-Vclk  clk   0     0
-Vrst  rst_n 0     {vdd}
-Vchop xdut.chop   0  {phase == 1 ? 0 : vdd}
-Vset  xdut.settle 0  0
-Xdut  vdd   0     inp inn iref clk rst_n out ref stride_chop_channel
+* The phases come from sources in place of the controller and its driver,
+* and the servo sits in its normal mode. Instance names follow
+* stride_chop_channel under xdut, so the noise groups read the same.
+Vp1   p1     0  {phase == 1 ? vdd : 0}
+Vp1b  p1b    0  {phase == 1 ? 0 : vdd}
+Vp2   p2     0  {phase == 1 ? 0 : vdd}
+Vp2b  p2b    0  {phase == 1 ? vdd : 0}
+Vset  settle 0  0
+Xdut  vdd 0 inp inn iref p1 p1b p2 p2b settle out ref gp gn channel_frozen
 CL    out   0     5p
 Cref  ref   0     5p
+
+.subckt channel_frozen vdd vss inp inn iref p1 p1b p2 p2b settle out ref gp gn
+Xbias  vdd vss iref pb pc nc isnk isrc                  stride_bias
+Xref   vdd vss ref                                      stride_ref
+Xchin  vdd vss inp inn cp cn p1 p1b p2 p2b              stride_chopper wn=8u wp=16u
+XCinp1 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
+XCinp2 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
+XCinn1 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
+XCinn2 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
+Xchfb  vdd vss ref out fp fn p1 p1b p2 p2b              stride_chopper wn=1u wp=2u
+XCfp   gp  fp  cap_cmim  w=11.5e-6  l=11.5e-6
+XCfn   gn  fn  cap_cmim  w=11.5e-6  l=11.5e-6
+Xchdsl vdd vss vdp vdn dp dn p1 p1b p2 p2b              stride_chopper wn=1u wp=2u
+XCdp   gp  dp  cap_cmim  w=57.7e-6  l=57.7e-6
+XCdn   gn  dn  cap_cmim  w=57.7e-6  l=57.7e-6
+Xrbp   gp  ref vdd vss pb                               stride_rb
+Xrbn   gn  ref vdd vss pb                               stride_rb
+Xota   vdd vss gp gn pb pc nc p1 p1b p2 p2b out         stride_ota_chop
+Xdsl   vdd vss out ref settle p1 p1b p2 p2b pb vdp vdn  stride_dsl
+Cpar_cp  cp  vss  80f
+Cpar_cn  cn  vss  80f
+Cpar_dp  dp  vss  40f
+Cpar_dn  dn  vss  40f
+Cpar_fp  fp  vss  2f
+Cpar_fn  fn  vss  2f
+Cpar_gp  gp  vss  30f
+Cpar_gn  gn  vss  30f
+.ends channel_frozen
 
 * ----------------------------------------------------------------------------
 * bench elements for the frozen DC point
 * ----------------------------------------------------------------------------
 * Frozen, neither chopper moves the OTA's offset or the servo's correction
 * to DC, so the bench holds the point itself. 1 Tohm from out to the
-* inverting input carries the DC feedback, and a current into the other
-* input, found by bisection below, nulls the frozen offset, which the
-* running chopper moves to f_ch. Both are noiseless or reported apart, and
-* the servo's integrating nodes get the resistors named below.
-Rbenchdcn  out  xdut.gn  {phase == 1 ? 1e12 : 1e30}
-Rbenchdcp  out  xdut.gp  {phase == 1 ? 1e30 : 1e12}
-Itrimp     0    xdut.gp  dc 0
-Itrimn     0    xdut.gn  dc 0
+* inverting input carries the DC feedback, and a 1 nS transconductance into
+* the other input nulls the frozen offset, which the running chopper moves
+* to f_ch. It senses out through a 1 Mohm, 1 F low-pass, so it adds nothing
+* above 1 uHz. The resistors are reported apart as bench elements, and the
+* servo's integrating nodes get the resistor named below.
+Rbenchdcn  out  gn       {phase == 1 ? 1e12 : 1e30}
+Rbenchdcp  out  gp       {phase == 1 ? 1e30 : 1e12}
+Rbenchlp   out  lp       1meg
+Cbenchlp   lp   0        1
+Gtrimp     gp   0        lp   ref  {phase == 1 ? 1n : 0}
+Gtrimn     gn   0        lp   ref  {phase == 1 ? 0 : 1n}
 .csparam phase = {phase}
 
 * 100 Gohm across the servo's integrating capacitors sets its DC gain near
@@ -58,31 +90,11 @@ optran 0 1 1 0 0 0
 set filetype=ascii
 
 * ----------------------------------------------------------------------------
-* offset null by bisection on the trim current, 40 steps at most
+* offset nulled by the 1 nS element
 * ----------------------------------------------------------------------------
-let low = -100p
-let high = 100p
-let count = 0
-let error = 1
-while count < 40
-  let trim = (low + high) / 2
-  if phase = 1
-    alter @Itrimp[dc] = $&trim
-  else
-    alter @Itrimn[dc] = $&trim
-  end
-  op
-  let error = v(out) - v(ref)
-  if abs(error) < 5m
-    break
-  end
-  if error > 0
-    let high = trim
-  else
-    let low = trim
-  end
-  let count = count + 1
-end
+op
+let trim = -1n * (v(lp) - v(ref))
+let error = v(out) - v(ref)
 if abs(error) >= 5m
   echo "chop_noise: the trim leaves the output $&error V from the reference"
   quit 1

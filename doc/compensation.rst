@@ -69,8 +69,9 @@ sign-off.
      - input-referred noise from 1 Hz to 1 kHz
    * - channel_op
      - output level less the reference, least tail saturation margin
-   * - channel_psrr
-     - supply rejection at 50 Hz and 1 kHz, and the OTA's supply current
+   * - channel_rejection
+     - supply rejection at 50 Hz and 1 kHz with equal electrodes, and the
+       OTA's supply current
 
 The supply rejection is the signal gain over the gain from vdd to out less
 ref, with the channel built from its blocks so that a 0 V source can read the

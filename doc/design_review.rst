@@ -188,3 +188,89 @@ run is named.
      - A third attempt, a stack of zero-Vgs sg13_lv devices, spreads 3500
        times over the corners (note 18). The departure stays listed.
      - signoff/pending, lv_devices
+
+3 Findings on the landed channel and the chopped plan
+=====================================================
+
+The landed channel was read with its benches, and the chopped plan was
+worked through by hand and with small device decks. The table below keeps
+each finding, its fix and the test or run that covers it. Figures are from
+the schematic at tt unless a corner is named, and those of the chopped
+channel come from the runs recorded in doc/records/chop_tt.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's pseudo-resistor law took only the voltage across the
+       device, fitted with one end at ref, and put the model's high-pass
+       corner at about twice the transistors'.
+     - high
+     - One law in V(g, ref) and V(f, ref), fitted to both sweeps of
+       stride_fb at once, with the OTA's gate currents at the channel's
+       quiescent input level (design failure notes, note 29).
+     - own row model_highpass_agreement of stride.toml (within 15% at every
+       corner); the step comparison in doc/records/step_comparison.txt
+   * - M2
+     - The headroom row read only the OTA's devices, while the cascode of
+       stride_bias sat 25 mV inside triode at ss_cold.
+     - medium
+     - The bias devices of stride_bias and stride_prbias join channel_op's
+       margin list, and the bias is mended (note 28).
+     - row headroom of stride.toml at every corner
+   * - M3
+     - The high-pass rows judged the extracted OTA, whose post-layout flag
+       cuts the overlap tunnelling by about a quarter.
+     - medium
+     - A configuration of the schematic OTA holds the corner with the
+       physical gate current.
+     - own row highpass_schematic of stride_schematic.toml (at most
+       1.8 Hz at every corner)
+   * - M4
+     - The README named a divider fault that no longer exists, and the
+       noise pending row quoted figures that the runs did not give.
+     - low
+     - The README names the three planted faults, and the pending row
+       is restated from channel_noise.
+     - reading of the README and signoff/pending
+   * - C1
+     - A Miller servo passes its own input noise to the channel input at
+       half its value.
+     - high
+     - A Gm-C servo whose Gm inputs sit on out and ref, with chopped
+       class-AB buffers. The buffers' white noise, which the plan did not
+       count, still gives about 23 uVrms at the input.
+     - chop_noise, its servo group; the noise row stands in
+       signoff/pending
+   * - C2
+     - C_dsl swapping at every edge draws about 100 nA from the servo, and
+       a 300 mV offset needs 600 mV between vdp and vdn.
+     - high
+     - Class-AB buffers good for over 100 nA each way. The servo reaches
+       +-0.3 V between vdp and vdn, half the range that a 300 mV offset
+       needs.
+     - chop_step at tt (own row chop_step_dead_time of verify/chop.toml);
+       the range stands in signoff/pending
+   * - C3
+     - The noise estimate moved only the pairs and tails to f_ch, and the
+       frozen servo railed.
+     - medium
+     - Every source between the choppers is taken at f_ch, and a bench
+       resistor across the integrating capacitors keeps the servo linear.
+     - chop_noise, its printed groups
+   * - C4
+     - One clocked second of ECG takes over an hour.
+     - medium
+     - A clocked excerpt of 100 ms holding one QRS complex.
+     - chop_ecg (row function_ecg), run at tt by make chop-records
+   * - C5
+     - The electrodes in series with the input take 0.29 dB of gain.
+     - low
+     - The gain bench drives the channel through the electrode impedance.
+     - chop_tran (row gain), run at tt by make chop-records

@@ -77,7 +77,7 @@ def read_raw(path):
     start = index + 1 + count
     if start >= len(lines) or lines[start] != "Values:":
         fail(f"{path} has no Values section after its {count} variables")
-    values = lines[start + 1:]
+    values = [line for line in lines[start + 1:] if line.strip()]
     if len(values) != count * points:
         fail(f"{path} holds {len(values)} values, {count} variables at {points} points need "
              f"{count * points}")

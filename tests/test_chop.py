@@ -254,3 +254,42 @@ def test_noise_short_sweep_fails():
     short = rows[rows[:, 0] < 16e3]
     with pytest.raises(SystemExit):
         chop_noise.band_powers(short[:, 0], names, short)
+
+
+# ---------------------------------------------------------------------------
+# chop_record.py
+# ---------------------------------------------------------------------------
+
+RECORD_LOG = """\
+chop_op tt: out_offset_mv=-2.2772, ref_ratio=0.35989
+row output_level, met on the schematic: -2.27721 mV (at least -100, at most 100) at tt
+chop_hp tt: ngspice: doAnalyses: TRAN:  Timestep too small
+row highpass, not measured: 1 of 1 runs gave no value
+Not a sign-off.
+"""
+
+
+def test_record_keeps_rows_and_failures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(RECORD_LOG)
+    output = tmp_path / "record.txt"
+    result = run("chop_record.py", log, output, run_dir=None)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "output_level             met on the schematic: -2.27721 mV" in text
+    assert "highpass                 not measured" in text
+    assert "    ref_ratio=0.35989" in text
+    assert "Timestep too small" in text
+
+
+def test_record_without_rows_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("chop_op tt: out_offset_mv=1\n")
+    result = run("chop_record.py", log, tmp_path / "record.txt", run_dir=None)
+    assert result.returncode == 2
+    assert "no row verdict" in result.stderr
+
+
+def test_record_missing_log_fails(tmp_path):
+    result = run("chop_record.py", tmp_path / "none.log", tmp_path / "record.txt", run_dir=None)
+    assert result.returncode == 2
