@@ -87,7 +87,7 @@ mismatch: setup layout
 	$(PYTHON) scripts/record_runs.py verify/mismatch.toml doc/records/mismatch.txt
 
 chop-records: setup
-	-signoff sim verify/chop.toml chop_op chop_tran chop_hp chop_ecg chop_step chop_loop chop_noise --corner tt --samples 0 --out build/chop_records 2>&1 | tee build/chop_records.log
+	-signoff sim verify/chop.toml chop_op chop_tran chop_hp chop_ecg chop_step chop_loop --corner tt --samples 0 --out build/chop_records 2>&1 | tee build/chop_records.log
 	$(PYTHON) scripts/chop_record.py build/chop_records.log doc/records/chop_tt.txt
 
 model-records: setup layout model

@@ -655,3 +655,23 @@ gain and 0.03% in f_high against 1e-4), each run finds one operating point
 and tries plain Newton before gmin stepping, and the servo's integrating
 nodes start centred, since the operating point rails them with the output.
 chop_op then takes about 25 s and chop_tran about 4 minutes at tt.
+
+41 Noise of the first chopped cut
+=================================
+
+chop_noise gives 219 uVrms at tt against the row's 10 uVrms (schematic,
+estimate from .noise of the frozen phases). The chopped OTA, with every
+source between the input chopper and the drain chopper taken at f_ch,
+gives 6.9 uVrms, inside the plan's budget. The rest is outside the chopped
+path. The servo gives 219 uVrms, nearly all the flicker noise of the
+0.3/0.13 um nmos mirror (XMcd, XMco) of its common-mode control, 152 uVrms
+from each device at the input, by a path that the frozen bench does not
+split further. The buffers' white noise, which the plan's budget
+left out, adds about 23 uVrms by the block's own estimate. The bias lines
+add 12.3 uVrms, because nc and pb reach the common-gate device and the
+second-stage load after the drain chopper with no filter, and the
+reference adds 6.5 uVrms through Cf. The fixes are a common-mode control
+built from large devices, or one that cannot reach the difference of vdp
+and vdn, a low-pass between each buffer and the servo chopper, and RC
+filters on the bias lines of the stages after the drain chopper. This is
+attempt 1 of the chopped channel's noise row.
