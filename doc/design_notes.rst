@@ -675,3 +675,58 @@ built from large devices, or one that cannot reach the difference of vdp
 and vdn, a low-pass between each buffer and the servo chopper, and RC
 filters on the bias lines of the stages after the drain chopper. This is
 attempt 1 of the chopped channel's noise row.
+
+42 Servo bias at picoamperes
+============================
+
+An sg13_lv nmos passes about 1.2 nA at zero Vgs at ff_hot when long and
+about 0.16 nA when short, so no diode can bias the servo's integrator at
+picoamperes. Current splitters take the place of mirrors: a nanoampere
+enters a common source node, one small device takes about 1/1200 of it to
+the integrating node and wide devices take the rest, and the source node
+floats to whatever Vgs the split needs. The first splitters were 3 to 5
+times off their ratio, because the wide devices drained to the rails and
+drain-induced barrier lowering raised their current. Every splitter now
+drains at the buffer-output level, and the nmos side uses one small device,
+since a stack carried 3.6 times less than its ratio.
+
+43 Servo buffers
+================
+
+The first class-AB buffers had 24 to 38 degrees of margin, because the
+right-half-plane zero of the Miller capacitors sat near the output pole. A
+4 Mohm rhigh in series with each capacitor gives 76 degrees at tt
+(dsl_phase_margin, chop run). The class-AB sink of 0.15/0.13 um gave
+76 uVrms of unchopped flicker and is now a stack of eight short units, and
+an eight-unit diode mirrored to single short devices put the output idle
+2.6 times off, so stacks mirror only to stacks. The buffers' input current
+depends on their level, because the chopper switches and the pair tunnel,
+which acts as a leak of about 1 pS at tt and 7 pS at ff_hot against a Gm of
+11 pS. Transmission gates of 0.15 um halved it, and the rest stays open.
+
+44 Servo range
+==============
+
+C_dsl is half of Cin, so a 300 mV electrode offset needs 600 mV between vdp
+and vdn. The servo was designed for +-0.3 V, half of that, because its
+target was set from the offset itself. A second pass on the buffers (40 nA
+tails, wider pair and mirror) lowered the servo's own noise from 32 to
+18 uVrms at vdp less vdn in a block noise bench of the servo alone, at
+twice the rest current, and narrowed the range to about +-0.17 V, so it was
+not taken. A series resistor and reservoir capacitor after each buffer
+cannot filter the band, because the swap current of C_dsl holds the
+resistor near 1 Mohm and a useful corner would then need nanofarads. The
+range needs a rail-to-rail chopped buffer input with the outputs' mean at
+mid-supply, or the split servo of the plan with a coarse capacitive DAC.
+
+45 Clocked runs with the servo in transistors
+=============================================
+
+With the servo in transistors a clocked millisecond costs about a minute
+at tt, against about 11 s with an ideal servo, and the frozen benches'
+operating points need source stepping after gmin stepping fails. The
+clocked 300 mV step (chop_step) and the ECG excerpt (chop_ecg) stop with a
+time step too small 16.5 ms after the step and 36.5 ms into the excerpt,
+and the rhigh resistors report voltages beyond their model's range while
+the output is saturated. These runs are recorded in doc/records/chop_tt.txt
+as they ended, and the chopped channel's clocked rows run outside CI.

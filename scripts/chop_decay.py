@@ -20,17 +20,23 @@ SEARCH_POINTS = 400
 # Fit of a exp(-t / tau) + b
 # ---------------------------------------------------------------------------
 
-def linear_part(elapsed, values, tau):
+def linear_part(elapsed, values, tau, level=None):
+    # With the level known, only the amplitude is fitted
+    if level is not None:
+        shape = np.exp(-elapsed / tau)
+        amplitude = shape @ (values - level) / (shape @ shape)
+        residual = values - level - amplitude * shape
+        return (amplitude, level), residual @ residual
     basis = np.column_stack([np.exp(-elapsed / tau), np.ones_like(elapsed)])
     coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
     residual = values - basis @ coefficients
     return coefficients, residual @ residual
 
 
-def fit_decay(elapsed, values, window):
+def fit_decay(elapsed, values, window, level=None):
     # Coarse search in log tau, then golden section around the best point
     taus = np.logspace(np.log10(window / 1000), np.log10(LONGEST_TAU_WINDOWS * window), SEARCH_POINTS)
-    costs = [linear_part(elapsed, values, tau)[1] for tau in taus]
+    costs = [linear_part(elapsed, values, tau, level)[1] for tau in taus]
     best = int(np.argmin(costs))
     if best in (0, len(taus) - 1):
         fail(f"the decay time sits at the edge of the search, {taus[best]:.3g} s, "
@@ -40,12 +46,12 @@ def fit_decay(elapsed, values, window):
     for _ in range(60):
         a = high - ratio * (high - low)
         b = low + ratio * (high - low)
-        if linear_part(elapsed, values, np.exp(a))[1] < linear_part(elapsed, values, np.exp(b))[1]:
+        if linear_part(elapsed, values, np.exp(a), level)[1] < linear_part(elapsed, values, np.exp(b), level)[1]:
             high = b
         else:
             low = a
     tau = np.exp(0.5 * (low + high))
-    (amplitude, level), _ = linear_part(elapsed, values, tau)
+    (amplitude, level), _ = linear_part(elapsed, values, tau, level)
     return tau, amplitude, level
 
 
@@ -64,6 +70,9 @@ def main():
     parser.add_argument("--stop", type=float, required=True, metavar="S", help="fit stop")
     parser.add_argument("--period", type=float, required=True, metavar="S",
                         help="chopping period, over which the output is averaged first")
+    parser.add_argument("--baseline-start", type=float, metavar="S",
+                        help="take the settled level as the mean output from S to the step, "
+                             "instead of fitting it")
     args = parser.parse_args()
 
     path, _, data = read_wrdata(args.file, "time", COLUMNS, 100)
@@ -87,7 +96,14 @@ def main():
         fail(f"the fit window holds {np.count_nonzero(inside)} points")
     elapsed, values = centre[inside] - args.step, smooth[inside]
 
-    tau, amplitude, level = fit_decay(elapsed, values, args.stop - args.start)
+    level = None
+    if args.baseline_start is not None:
+        before = (centre >= args.baseline_start) & (centre <= args.step - 0.5 * args.period)
+        if not time[0] <= args.baseline_start < args.step or np.count_nonzero(before) < 4:
+            fail(f"the baseline from {args.baseline_start:g} s to the step holds "
+                 f"{np.count_nonzero(before)} points, at least 4 are needed")
+        level = np.mean(smooth[before])
+    tau, amplitude, level = fit_decay(elapsed, values, args.stop - args.start, level)
     if amplitude <= 0:
         fail(f"the output does not decay after the step (amplitude {amplitude:.3g} V)")
     print(f"tau_s = {tau:.6g}")

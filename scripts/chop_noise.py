@@ -161,8 +161,11 @@ def main():
     for phase in (1, 2):
         folder = run_dir / f"phase{phase}"
         folder.mkdir(parents=True, exist_ok=True)
+        # The servo's operating point often needs source stepping after a
+        # failed gmin stepping, whose singular-matrix warnings are not
+        # errors; the deck stops if the trimmed output is off the reference.
         log = simulate(ROOT / "benches/chop_noise.sp", folder, env["SIGNOFF_HEADER"],
-                       env["SIGNOFF_NETLIST"], phase=phase)
+                       env["SIGNOFF_NETLIST"], allow=r"^Warning: singular matrix:", phase=phase)
         names, data = read_raw(folder / "noise.raw")
         if names[0] != "frequency":
             fail(f"{folder / 'noise.raw'} starts with {names[0]}, expected frequency")

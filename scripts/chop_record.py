@@ -33,17 +33,20 @@ def parse(text):
     return benches, rows
 
 
-def render(benches, rows, source, date):
+def render(benches, rows, source, date, note=None):
     lines = [
         "Chopped channel at tt",
         "=====================",
         "",
         f"Written by scripts/chop_record.py from {source} on {date}, the output of",
-        "make chop-records: signoff sim of verify/chop.toml at tt with no mismatch",
-        "samples, on the schematic transistors. The noise figure is an estimate",
-        "from .noise of the frozen phases. Every row and bench line is kept,",
-        "failures too.",
+        "signoff sim of verify/chop.toml at tt with no mismatch samples, on the",
+        "schematic transistors, as make chop-records runs it. Every row and bench",
+        "line is kept, failures too.",
         "",
+    ]
+    if note:
+        lines += [note, ""]
+    lines += [
         "Rows",
         "----",
         "",
@@ -61,6 +64,7 @@ def main():
     parser = argparse.ArgumentParser(description="Record the chopped channel's runs at tt.")
     parser.add_argument("log", help="printed output of signoff sim")
     parser.add_argument("output", help="record to write")
+    parser.add_argument("--note", help="a sentence on how the runs were made, placed under the header")
     args = parser.parse_args()
     try:
         text = Path(args.log).read_text()
@@ -68,7 +72,7 @@ def main():
         stop(f"cannot read {args.log}: {error}")
     benches, rows = parse(text)
     date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
-    Path(args.output).write_text(render(benches, rows, args.log, date))
+    Path(args.output).write_text(render(benches, rows, args.log, date, args.note))
     return 0
 
 

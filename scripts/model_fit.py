@@ -63,7 +63,10 @@ def compose(deck, run_dir, header, netlist, params):
     return path
 
 
-def simulate(deck, run_dir, header=None, netlist=None, **params):
+def simulate(deck, run_dir, header=None, netlist=None, allow=None, **params):
+    # allow: a pattern of lines that look like errors but are not, such as
+    # the singular-matrix warnings of a gmin stepping that source stepping
+    # then completes; the deck itself must then check its operating point
     path = compose(deck, run_dir, header, netlist, params)
     log = path.with_suffix(".log")
     with open(log, "w") as out:
@@ -71,7 +74,8 @@ def simulate(deck, run_dir, header=None, netlist=None, **params):
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|too small|singular|could not", line, re.IGNORECASE)]
+              if re.search(r"\berror\b|too small|singular|could not", line, re.IGNORECASE)
+              and not (allow and re.search(allow, line))]
     if result.returncode or errors:
         fail(f"{path.name} failed: {errors[0] if errors else f'exit {result.returncode}'}; see {log}")
     return text

@@ -171,6 +171,24 @@ def test_decay_flat_output_fails(tmp_path):
     assert_failed(run("chop_decay.py", *decay_args(), run_dir=tmp_path))
 
 
+@pytest.mark.parametrize("f_low", [0.25, 0.5, 1.0])
+def test_decay_with_baseline_known_corner(tmp_path, f_low):
+    # A slow decay whose level a free fit cannot tell from a drift
+    decay_case(tmp_path, 1 / (2 * np.pi * f_low))
+    result = figures(run("chop_decay.py", *decay_args(), "--baseline-start", 1e-3,
+                         run_dir=tmp_path))
+    assert result["f_low_hz"] == pytest.approx(f_low, rel=0.02)
+    assert result["settled_level_mv"] == pytest.approx(4.0, abs=0.5)
+
+
+def test_decay_baseline_outside_the_record_fails(tmp_path):
+    decay_case(tmp_path, 0.16)
+    assert_failed(run("chop_decay.py", *decay_args(), "--baseline-start", 4.99e-3,
+                      run_dir=tmp_path))
+    assert_failed(run("chop_decay.py", *decay_args(), "--baseline-start", -1e-3,
+                      run_dir=tmp_path))
+
+
 def test_decay_bad_inputs_fail(tmp_path):
     decay_case(tmp_path, 0.16)
     assert_failed(run("chop_decay.py", "hp.dat", "--step", 7e-3, "--start", 6e-3, "--stop", 55e-3,
