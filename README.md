@@ -197,17 +197,17 @@ in the following table.
 |---|---|---|---|---|---|
 | gain | 33 to 34.5 dB | 33.67 dB | met at tt, pending | schematic | records, chop_tran |
 | bandwidth | at least 1 kHz | 2279 Hz | met at tt, pending | schematic | records, chop_tran |
-| highpass | at most 2 Hz | RECORD_HP | RECORD_HP_STATUS | schematic | records, chop_hp |
+| highpass | at most 2 Hz | 0.504 Hz | met at tt, pending | schematic, decay fitted to the level before the step | records, chop_hp |
 | noise, 1 Hz to 1 kHz | at most 10 uVrms | 219 uVrms | missed (pending) | estimate from .noise | chop run, chop_noise |
 | ota_phase_margin, 2 to 10 pF | at least 45 deg | 67.8 deg (10 pF) | met, 60.1 deg at worst (ff_hot, 10 pF) | schematic | chop run, chop_ota_loop |
 | ota_phase_margin_mismatch | at least 45 deg | | met, 57.0 deg at worst (ff_hot, 10 pF, sample 25) | schematic | chop run, chop_ota_loop |
-| loop_phase_margin, 2 to 10 pF | at least 45 deg | RECORD_LOOP | RECORD_LOOP_STATUS | schematic | records, chop_loop |
+| loop_phase_margin, 2 to 10 pF | at least 45 deg | 95.9 deg (10 pF) | met at tt, pending | schematic | records, chop_loop |
 | dsl_phase_margin | at least 45 deg | 76.0 deg | met, 76.0 to 87.6 deg over the corners | schematic | chop run, chop_dsl_loop |
 | output_level | -100 to 100 mV | -2.28 mV | met at tt, pending | schematic | records, chop_op |
 | reference_ratio | 0.35 to 0.5 | 0.360 | met at tt, pending | schematic | records, chop_op |
 | headroom | at least 0 mV | 50.2 mV | met at tt, pending | schematic | records, chop_op |
 | power | at most 1.5 uW | 0.895 uW | met at tt, pending | schematic, controller from Liberty leakage | records, chop_tran |
-| function_ecg | 33 to 34.5 dB | RECORD_ECG | RECORD_ECG_STATUS | schematic | records, chop_ecg |
+| function_ecg | 33 to 34.5 dB | no figure | the run stops with a time step too small 36.5 ms into the excerpt (pending) | schematic | records, chop_ecg |
 | logic_bench | 0 failures | 0 | met | RTL and gate netlist in Icarus | chop run, chop_logic |
 | chop_phase_gap (own row) | at least 1 ns | 14.4 ns | met, 11.9 ns at worst (ff_hot) | schematic | chop run, chop_clk |
 | chop_rate (own row) | 16383 to 16385 Hz | 16384 Hz | met at every corner | event models | chop run, chop_clk |
@@ -216,8 +216,8 @@ in the following table.
 The ripple at the chopping frequency is 117 mVpp at tt (records,
 chop_tran), the OTA's systematic offset integrated on Cc, as the plan
 expected. The rows marked pending run outside CI, because one clocked run
-with the servo in transistors takes from 2 minutes (chop_op) to 2 hours
-(chop_ecg) at tt, and their corners and mismatch samples would take CI
+with the servo in transistors takes from 2 minutes (chop_op) to about 40
+minutes (chop_hp) at tt, and their corners and mismatch samples would take CI
 hours. The noise row misses by a wide margin: the servo's common-mode
 control, the buffers' white noise and the unfiltered bias lines of the
 stages after the drain chopper give almost all of it, while the chopped OTA
