@@ -153,7 +153,13 @@ Every row of the specification that is met is listed in the following
 table, with the value at the worst corner. "Stride run" is ``signoff run
 signoff/stride.toml`` on the committed netlists and layout, and each figure
 comes from the extracted OTA inside the schematic channel unless the table
-says schematic. Stretch rows gate nothing.
+says schematic. Stretch rows gate nothing. The figures are those of the
+stride run of 2026-12-25, before the bias was mended for the review's
+finding M2 and the model took its three-terminal pseudo-resistor law. The
+README's table gives the runs of 2026-12-26, which differ most in
+headroom (12.2 mV at ss_hot), the high-pass corner (0.874 Hz at ff_hot) and
+the model's high-pass corner (0.805 Hz), and this datasheet is brought up
+to date with the chopped channel's.
 
 .. list-table::
    :header-rows: 1

@@ -529,7 +529,9 @@ the cascode diode had no room at ff_hot. Mn2c is gone, because pc only sets
 a cascode gate and sits too low at ss_cold for a cascode under it, and the
 cascode diode Mr1 is a quarter of the density (1/80 um), so the mirror
 drains clear Vdsat at ff_hot. The pseudo-resistor pfets of stride_fb and
-stride_prbias are ten times wider, so bp clears the sink under it.
+stride_prbias are ten times wider, so bp clears the sink under it. Since
+then channel_op finds no operating point for mismatch samples 6 and 27 at
+ss_cold, two of CI's 30, which stand in the pending list.
 
 29 Pseudo-resistor law with the wrong terminals
 ===============================================

@@ -244,8 +244,10 @@ channel come from the runs recorded in doc/records/chop_tt.txt.
        half its value.
      - high
      - A Gm-C servo whose Gm inputs sit on out and ref, with chopped
-       class-AB buffers. The buffers' white noise, which the plan did not
-       count, still gives about 23 uVrms at the input.
+       class-AB buffers. The servo still gives 219 uVrms at the input at
+       tt, almost all from the small mirror of its common-mode control,
+       and the buffers' white noise, which the plan did not count, adds
+       more (design failure notes, notes 41 and 44).
      - chop_noise, its servo group; the noise row stands in
        signoff/pending
    * - C2
