@@ -36,4 +36,4 @@ Cref  ref   0     5p
 * With no DC path around the loop, the operating point rails the output and
 * with it the integrator, which the settle phase would then take
 * milliseconds to unwind.
-.ic v(xdut.xdsl.intp)={0.36*vdd} v(xdut.xdsl.intn)={0.36*vdd}
+.ic v(xdut.xcore.xdsl.intp)={0.36*vdd} v(xdut.xcore.xdsl.intn)={0.36*vdd}

@@ -26,35 +26,9 @@ Vp2b  p2b  0    {phase1*vdd}
 Vset  settle 0  0
 
 * ----------------------------------------------------------------------------
-* channel, built from its blocks so that the probe sits inside the loop
+* channel core, its OTA output apart from the node it feeds back
 * ----------------------------------------------------------------------------
-Xbias  vdd 0 iref pb pc nc isnk isrc                 stride_bias
-Xref   vdd 0 ref                                     stride_ref
-Xchin  vdd 0 inp inn cp cn p1 p1b p2 p2b             stride_chopper wn=8u wp=16u
-XCinp1 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
-XCinp2 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
-XCinn1 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
-XCinn2 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
-Xchfb  vdd 0 ref fb fp fn p1 p1b p2 p2b              stride_chopper wn=1u wp=2u
-XCfp   gp  fp  cap_cmim  w=11.5e-6  l=11.5e-6
-XCfn   gn  fn  cap_cmim  w=11.5e-6  l=11.5e-6
-Xchdsl vdd 0 vdp vdn dp dn p1 p1b p2 p2b             stride_chopper wn=1u wp=2u
-XCdp   gp  dp  cap_cmim  w=57.7e-6  l=57.7e-6
-XCdn   gn  dn  cap_cmim  w=57.7e-6  l=57.7e-6
-Xrbp   gp  ref vdd 0 pb                              stride_rb
-Xrbn   gn  ref vdd 0 pb                              stride_rb
-Xota   vdd 0 gp gn pb pc nc p1 p1b p2 p2b out        stride_ota_chop
-Xdsl   vdd 0 fb ref settle p1 p1b p2 p2b pb vdp vdn  stride_dsl
-
-* parasitic estimates of the channel cell
-Cpar_cp  cp  0  80f
-Cpar_cn  cn  0  80f
-Cpar_dp  dp  0  40f
-Cpar_dn  dn  0  40f
-Cpar_fp  fp  0  2f
-Cpar_fn  fn  0  2f
-Cpar_gp  gp  0  30f
-Cpar_gn  gn  0  30f
+Xdut  vdd 0 inp inn iref p1 p1b p2 p2b settle out fb ref pb  stride_chop_core
 
 * probe between the OTA output and the rest of the loop
 Vprb  out  fb   dc 0 ac 1
@@ -73,16 +47,16 @@ Cref  ref  0    5p
 * out through a 1 Mohm, 1 F low-pass, so above 1 uHz it leaves the loop
 * alone, while a fixed trim current in its place left Newton no operating
 * point.
-Rbenchn  fb   gn   {phase1 == 1 ? 1e12 : 1e30}
-Rbenchp  fb   gp   {phase1 == 1 ? 1e30 : 1e12}
+Rbenchn  fb   xdut.gn  {phase1 == 1 ? 1e12 : 1e30}
+Rbenchp  fb   xdut.gp  {phase1 == 1 ? 1e30 : 1e12}
 Rbenchlp out  lp   1meg
 Cbenchlp lp   0    1
-Gtrimp   gp   0    lp   ref  {phase1 == 1 ? 1n : 0}
-Gtrimn   gn   0    lp   ref  {phase1 == 1 ? 0 : 1n}
+Gtrimp   xdut.gp  0  lp  ref  {phase1 == 1 ? 1n : 0}
+Gtrimn   xdut.gn  0  lp  ref  {phase1 == 1 ? 0 : 1n}
 
 * 100 Gohm across the servo's integrating capacitors sets its DC gain near
 * 1, so the frozen servo stays linear; its pole sits near 0.03 Hz
-Rbenchint xdsl.intp xdsl.intn 100g
+Rbenchint xdut.xdsl.intp xdut.xdsl.intn 100g
 
 .control
 set wr_singlescale

@@ -19,47 +19,17 @@ Ren   sn    inn   51k
 Cen   sn    inn   47n
 
 * ----------------------------------------------------------------------------
-* channel in one frozen phase, built from its blocks
+* channel core in one frozen phase, servo in its normal mode
 * ----------------------------------------------------------------------------
-* The phases come from sources in place of the controller and its driver,
-* and the servo sits in its normal mode. Instance names follow
-* stride_chop_channel under xdut, so the noise groups read the same.
+* The phases come from sources in place of the controller and its driver.
 Vp1   p1     0  {phase == 1 ? vdd : 0}
 Vp1b  p1b    0  {phase == 1 ? 0 : vdd}
 Vp2   p2     0  {phase == 1 ? 0 : vdd}
 Vp2b  p2b    0  {phase == 1 ? vdd : 0}
 Vset  settle 0  0
-Xdut  vdd 0 inp inn iref p1 p1b p2 p2b settle out ref gp gn channel_frozen
+Xdut  vdd 0 inp inn iref p1 p1b p2 p2b settle out out ref pb  stride_chop_core
 CL    out   0     5p
 Cref  ref   0     5p
-
-.subckt channel_frozen vdd vss inp inn iref p1 p1b p2 p2b settle out ref gp gn
-Xbias  vdd vss iref pb pc nc isnk isrc                  stride_bias
-Xref   vdd vss ref                                      stride_ref
-Xchin  vdd vss inp inn cp cn p1 p1b p2 p2b              stride_chopper wn=8u wp=16u
-XCinp1 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
-XCinp2 gp  cp  cap_cmim  w=57.7e-6  l=57.7e-6
-XCinn1 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
-XCinn2 gn  cn  cap_cmim  w=57.7e-6  l=57.7e-6
-Xchfb  vdd vss ref out fp fn p1 p1b p2 p2b              stride_chopper wn=1u wp=2u
-XCfp   gp  fp  cap_cmim  w=11.5e-6  l=11.5e-6
-XCfn   gn  fn  cap_cmim  w=11.5e-6  l=11.5e-6
-Xchdsl vdd vss vdp vdn dp dn p1 p1b p2 p2b              stride_chopper wn=1u wp=2u
-XCdp   gp  dp  cap_cmim  w=57.7e-6  l=57.7e-6
-XCdn   gn  dn  cap_cmim  w=57.7e-6  l=57.7e-6
-Xrbp   gp  ref vdd vss pb                               stride_rb
-Xrbn   gn  ref vdd vss pb                               stride_rb
-Xota   vdd vss gp gn pb pc nc p1 p1b p2 p2b out         stride_ota_chop
-Xdsl   vdd vss out ref settle p1 p1b p2 p2b pb vdp vdn  stride_dsl
-Cpar_cp  cp  vss  80f
-Cpar_cn  cn  vss  80f
-Cpar_dp  dp  vss  40f
-Cpar_dn  dn  vss  40f
-Cpar_fp  fp  vss  2f
-Cpar_fn  fn  vss  2f
-Cpar_gp  gp  vss  30f
-Cpar_gn  gn  vss  30f
-.ends channel_frozen
 
 * ----------------------------------------------------------------------------
 * bench elements for the frozen DC point
@@ -71,12 +41,12 @@ Cpar_gn  gn  vss  30f
 * to f_ch. It senses out through a 1 Mohm, 1 F low-pass, so it adds nothing
 * above 1 uHz. The resistors are reported apart as bench elements, and the
 * servo's integrating nodes get the resistor named below.
-Rbenchdcn  out  gn       {phase == 1 ? 1e12 : 1e30}
-Rbenchdcp  out  gp       {phase == 1 ? 1e30 : 1e12}
+Rbenchdcn  out  xdut.gn  {phase == 1 ? 1e12 : 1e30}
+Rbenchdcp  out  xdut.gp  {phase == 1 ? 1e30 : 1e12}
 Rbenchlp   out  lp       1meg
 Cbenchlp   lp   0        1
-Gtrimp     gp   0        lp   ref  {phase == 1 ? 1n : 0}
-Gtrimn     gn   0        lp   ref  {phase == 1 ? 0 : 1n}
+Gtrimp     xdut.gp  0    lp   ref  {phase == 1 ? 1n : 0}
+Gtrimn     xdut.gn  0    lp   ref  {phase == 1 ? 0 : 1n}
 .csparam phase = {phase}
 
 * 100 Gohm across the servo's integrating capacitors sets its DC gain near

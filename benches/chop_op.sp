@@ -19,28 +19,28 @@ Cen   sn    inn   47n
 * The 1 nA sink and source of stride_bias serve only the unchopped channel's
 * pseudo-resistor bias, so their drains float here and are left out.
 .save v(out) v(ref) v(vdd) v(xdut.p1) v(xdut.p2)
-.save @n.xdut.xota.xmta.nsg13_lv_pmos[vds] @n.xdut.xota.xmta.nsg13_lv_pmos[vdss]
-.save @n.xdut.xota.xmtb.nsg13_lv_pmos[vds] @n.xdut.xota.xmtb.nsg13_lv_pmos[vdss]
-.save @n.xdut.xota.xmtc.nsg13_lv_pmos[vds] @n.xdut.xota.xmtc.nsg13_lv_pmos[vdss]
-.save @n.xdut.xota.xm3.nsg13_lv_nmos[vds] @n.xdut.xota.xm3.nsg13_lv_nmos[vdss]
-.save @n.xdut.xota.xm4.nsg13_lv_nmos[vds] @n.xdut.xota.xm4.nsg13_lv_nmos[vdss]
-.save @n.xdut.xota.xmcg.nsg13_lv_nmos[vds] @n.xdut.xota.xmcg.nsg13_lv_nmos[vdss]
-.save @n.xdut.xota.xm6.nsg13_lv_nmos[vds] @n.xdut.xota.xm6.nsg13_lv_nmos[vdss]
-.save @n.xdut.xota.xm7.nsg13_lv_pmos[vds] @n.xdut.xota.xm7.nsg13_lv_pmos[vdss]
-.save @n.xdut.xota.xm8.nsg13_lv_pmos[vds] @n.xdut.xota.xm8.nsg13_lv_pmos[vdss]
-.save @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
-.save @n.xdut.xbias.xmn1c.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1c.nsg13_lv_nmos[vdss]
-.save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss]
-.save @n.xdut.xbias.xmn3.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn3.nsg13_lv_nmos[vdss]
-.save @n.xdut.xbias.xmn3c.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn3c.nsg13_lv_nmos[vdss]
-.save @n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss]
-.save @n.xdut.xbias.xmp4.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss]
-.save @n.xdut.xrbp.xpn.nsg13_lv_pmos[vds] @n.xdut.xrbp.xpn.nsg13_lv_pmos[vdss]
-.save @n.xdut.xrbp.xpd.nsg13_lv_pmos[vds] @n.xdut.xrbp.xpd.nsg13_lv_pmos[vdss]
-.save @n.xdut.xrbp.xns.nsg13_lv_nmos[vds] @n.xdut.xrbp.xns.nsg13_lv_nmos[vdss]
-.save @n.xdut.xrbn.xpn.nsg13_lv_pmos[vds] @n.xdut.xrbn.xpn.nsg13_lv_pmos[vdss]
-.save @n.xdut.xrbn.xpd.nsg13_lv_pmos[vds] @n.xdut.xrbn.xpd.nsg13_lv_pmos[vdss]
-.save @n.xdut.xrbn.xns.nsg13_lv_nmos[vds] @n.xdut.xrbn.xns.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xota.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xota.xm3.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xota.xm4.nsg13_lv_nmos[vds] @n.xdut.xcore.xota.xm4.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xota.xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xota.xmcg.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xota.xm6.nsg13_lv_nmos[vds] @n.xdut.xcore.xota.xm6.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xota.xm7.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xm7.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xota.xm8.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xm8.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xbias.xmn1c.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmn1c.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xbias.xmn2.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmn2.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xbias.xmn3.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmn3.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xbias.xmn3c.nsg13_lv_nmos[vds] @n.xdut.xcore.xbias.xmn3c.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xrbp.xpn.nsg13_lv_pmos[vds] @n.xdut.xcore.xrbp.xpn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xrbp.xpd.nsg13_lv_pmos[vds] @n.xdut.xcore.xrbp.xpd.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xrbp.xns.nsg13_lv_nmos[vds] @n.xdut.xcore.xrbp.xns.nsg13_lv_nmos[vdss]
+.save @n.xdut.xcore.xrbn.xpn.nsg13_lv_pmos[vds] @n.xdut.xcore.xrbn.xpn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xrbn.xpd.nsg13_lv_pmos[vds] @n.xdut.xcore.xrbn.xpd.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xrbn.xns.nsg13_lv_nmos[vds] @n.xdut.xcore.xrbn.xns.nsg13_lv_nmos[vdss]
 
 .control
 set wr_singlescale
@@ -57,28 +57,28 @@ let vref = v(ref)
 let vsup = v(vdd)
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
-let m_ta     = abs(@n.xdut.xota.xmta.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmta.nsg13_lv_pmos[vdss])
-let m_tb     = abs(@n.xdut.xota.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmtb.nsg13_lv_pmos[vdss])
-let m_tc     = abs(@n.xdut.xota.xmtc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmtc.nsg13_lv_pmos[vdss])
-let m_m3     = abs(@n.xdut.xota.xm3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm3.nsg13_lv_nmos[vdss])
-let m_m4     = abs(@n.xdut.xota.xm4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm4.nsg13_lv_nmos[vdss])
-let m_cg     = abs(@n.xdut.xota.xmcg.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xmcg.nsg13_lv_nmos[vdss])
-let m_m6     = abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vdss])
-let m_m7     = abs(@n.xdut.xota.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm7.nsg13_lv_pmos[vdss])
-let m_m8     = abs(@n.xdut.xota.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm8.nsg13_lv_pmos[vdss])
-let m_n1     = abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss])
-let m_n1c    = abs(@n.xdut.xbias.xmn1c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn1c.nsg13_lv_nmos[vdss])
-let m_n2     = abs(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss])
-let m_n3     = abs(@n.xdut.xbias.xmn3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn3.nsg13_lv_nmos[vdss])
-let m_n3c    = abs(@n.xdut.xbias.xmn3c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn3c.nsg13_lv_nmos[vdss])
-let m_p2     = abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss])
-let m_p4     = abs(@n.xdut.xbias.xmp4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp4.nsg13_lv_pmos[vdss])
-let m_rbp_pn = abs(@n.xdut.xrbp.xpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrbp.xpn.nsg13_lv_pmos[vdss])
-let m_rbp_pd = abs(@n.xdut.xrbp.xpd.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrbp.xpd.nsg13_lv_pmos[vdss])
-let m_rbp_ns = abs(@n.xdut.xrbp.xns.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrbp.xns.nsg13_lv_nmos[vdss])
-let m_rbn_pn = abs(@n.xdut.xrbn.xpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrbn.xpn.nsg13_lv_pmos[vdss])
-let m_rbn_pd = abs(@n.xdut.xrbn.xpd.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrbn.xpd.nsg13_lv_pmos[vdss])
-let m_rbn_ns = abs(@n.xdut.xrbn.xns.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrbn.xns.nsg13_lv_nmos[vdss])
+let m_ta     = abs(@n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vdss])
+let m_tb     = abs(@n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vdss])
+let m_tc     = abs(@n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vdss])
+let m_m3     = abs(@n.xdut.xcore.xota.xm3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xota.xm3.nsg13_lv_nmos[vdss])
+let m_m4     = abs(@n.xdut.xcore.xota.xm4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xota.xm4.nsg13_lv_nmos[vdss])
+let m_cg     = abs(@n.xdut.xcore.xota.xmcg.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xota.xmcg.nsg13_lv_nmos[vdss])
+let m_m6     = abs(@n.xdut.xcore.xota.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xota.xm6.nsg13_lv_nmos[vdss])
+let m_m7     = abs(@n.xdut.xcore.xota.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xm7.nsg13_lv_pmos[vdss])
+let m_m8     = abs(@n.xdut.xcore.xota.xm8.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xm8.nsg13_lv_pmos[vdss])
+let m_n1     = abs(@n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[vdss])
+let m_n1c    = abs(@n.xdut.xcore.xbias.xmn1c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xbias.xmn1c.nsg13_lv_nmos[vdss])
+let m_n2     = abs(@n.xdut.xcore.xbias.xmn2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xbias.xmn2.nsg13_lv_nmos[vdss])
+let m_n3     = abs(@n.xdut.xcore.xbias.xmn3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xbias.xmn3.nsg13_lv_nmos[vdss])
+let m_n3c    = abs(@n.xdut.xcore.xbias.xmn3c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xbias.xmn3c.nsg13_lv_nmos[vdss])
+let m_p2     = abs(@n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[vdss])
+let m_p4     = abs(@n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[vdss])
+let m_rbp_pn = abs(@n.xdut.xcore.xrbp.xpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrbp.xpn.nsg13_lv_pmos[vdss])
+let m_rbp_pd = abs(@n.xdut.xcore.xrbp.xpd.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrbp.xpd.nsg13_lv_pmos[vdss])
+let m_rbp_ns = abs(@n.xdut.xcore.xrbp.xns.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrbp.xns.nsg13_lv_nmos[vdss])
+let m_rbn_pn = abs(@n.xdut.xcore.xrbn.xpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrbn.xpn.nsg13_lv_pmos[vdss])
+let m_rbn_pd = abs(@n.xdut.xcore.xrbn.xpd.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xrbn.xpd.nsg13_lv_pmos[vdss])
+let m_rbn_ns = abs(@n.xdut.xcore.xrbn.xns.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xrbn.xns.nsg13_lv_nmos[vdss])
 linearize vout vref vsup p1 p2 m_ta m_tb m_tc m_m3 m_m4 m_cg m_m6 m_m7 m_m8 m_n1 m_n1c m_n2 m_n3 m_n3c m_p2 m_p4 m_rbp_pn m_rbp_pd m_rbp_ns m_rbn_pn m_rbn_pd m_rbn_ns
 wrdata op.dat vout vref vsup p1 p2 m_ta m_tb m_tc m_m3 m_m4 m_cg m_m6 m_m7 m_m8 m_n1 m_n1c m_n2 m_n3 m_n3c m_p2 m_p4 m_rbp_pn m_rbp_pd m_rbp_ns m_rbn_pn m_rbn_pd m_rbn_ns
 .endc

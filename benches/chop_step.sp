@@ -16,9 +16,9 @@ Ren   sn    inn   51k
 Cen   sn    inn   47n
 
 .save v(out) v(ref)
-.save @n.xdut.xota.xmta.nsg13_lv_pmos[vds] @n.xdut.xota.xmta.nsg13_lv_pmos[vdss]
-.save @n.xdut.xota.xmtb.nsg13_lv_pmos[vds] @n.xdut.xota.xmtb.nsg13_lv_pmos[vdss]
-.save @n.xdut.xota.xmtc.nsg13_lv_pmos[vds] @n.xdut.xota.xmtc.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vdss]
+.save @n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vds] @n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vdss]
 
 .control
 set wr_singlescale
@@ -33,9 +33,9 @@ tran 1u $&stop 0 1u
 * least tail saturation margin, |Vds| less |Vdsat|
 * ----------------------------------------------------------------------------
 let vout = v(out) - v(ref)
-let m_ta = abs(@n.xdut.xota.xmta.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmta.nsg13_lv_pmos[vdss])
-let m_tb = abs(@n.xdut.xota.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmtb.nsg13_lv_pmos[vdss])
-let m_tc = abs(@n.xdut.xota.xmtc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xmtc.nsg13_lv_pmos[vdss])
+let m_ta = abs(@n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmta.nsg13_lv_pmos[vdss])
+let m_tb = abs(@n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmtb.nsg13_lv_pmos[vdss])
+let m_tc = abs(@n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xmtc.nsg13_lv_pmos[vdss])
 let margin = m_ta
 let margin = (m_tb lt margin) * m_tb + (m_tb ge margin) * margin
 let margin = (m_tc lt margin) * m_tc + (m_tc ge margin) * margin

@@ -22,7 +22,7 @@
 * sees only the buffer's chopped offset.
 
 * ============================================================================
-* helper cells
+* unit stacks and switch
 * ============================================================================
 
 * four short pmos units in series, the small side of a splitter

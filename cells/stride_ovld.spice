@@ -5,7 +5,7 @@
 * 0.30 V above or 0.24 V below ref, which an electrode step reaches and a
 * signal within the output range does not. Both thresholds come from one
 * rhigh divider, so they track ref and the supply as its own divider does.
-* The clock controller synchronises ovld and holds the settle mode for 256
+* The clock controller synchronises ovld and holds the settle mode for 32
 * clock periods after it falls, so the comparators need no hysteresis.
 
 .subckt stride_ovld vdd vss out pb ovld

@@ -620,9 +620,15 @@ reset.
 Frozen in one phase, Cf and C_dsl block every DC path from the output to
 the OTA inputs, so the output rails at the OTA's offset and .noise and the
 loop probe see a saturated stage. chop_noise and chop_loop close a DC loop
-through 1 Tohm from out to the inverting input, and null the offset by
-bisection on a current into the other input. A bench resistor across each
-integrating capacitor of the servo holds it linear.
+through 1 Tohm from out to the inverting input. The offset was first
+nulled by a bisection on a current into the other input, which took about
+14 operating points a phase, each needing source stepping once the servo
+was in transistors, and a chop_loop run took over 15 minutes a load. A
+1 nS transconductance found the current in one operating point, but with
+that current then fixed in its place Newton found no operating point. The
+transconductance now stays, reading out through a 1 Mohm, 1 F low-pass, so
+it adds nothing above 1 uHz. A bench resistor across each integrating
+capacitor of the servo holds it linear.
 
 39 Kit flip-flops in ngspice
 ============================
@@ -732,3 +738,38 @@ time step too small 16.5 ms after the step and 36.5 ms into the excerpt,
 and the rhigh resistors report voltages beyond their model's range while
 the output is saturated. These runs are recorded in doc/records/chop_tt.txt
 as they ended, and the chopped channel's clocked rows run outside CI.
+
+46 Bench and script faults met on the clocked runs
+==================================================
+
+The following faults of the benches and their scripts stopped runs, each
+with its cause and fix.
+
+- chop_op and chop_tran stopped 2 us short of their windows, because
+  linearize ends on the last whole step before the stop. The runs now go
+  2 us past the window.
+- chop_loop read no loop gain, because its operating points share the plot
+  count with the ac runs, so the plots were not ac1 to ac4. It now names
+  the plots it writes from $curplot.
+- chop_noise.py failed on every ngspice ASCII raw file, because ngspice
+  writes a blank line between points. The reader now skips blank lines.
+- chop_noise found none of its cells, because a command bench gets only
+  the cells that its cell key names. The bench now names them.
+- The event-driven cell models first held the flip-flop's output at
+  unknown, because ngspice node names are case-insensitive, so the digital
+  node q and the port Q were one node. Every digital node now has a d
+  prefix.
+- chop_hp gave no figure, because a decay 6 times slower than its 49 ms
+  window cannot be told from a drift when its level is fitted too. The fit
+  now takes the level from the output before the step.
+
+47 Frozen benches with their own copy of the channel
+====================================================
+
+chop_loop and chop_noise first built the channel from its blocks in the
+bench, because the probe must sit between the OTA output and the node it
+feeds back, while stride_chop_channel joined the two inside. Two copies of
+the netlist could then drift from the product. stride_chop_core now holds
+the analog channel with out and fb as separate ports, stride_chop_channel
+joins them and adds the controller, the phase driver and the overload
+comparator, and both frozen benches instantiate stride_chop_core.

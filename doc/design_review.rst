@@ -249,7 +249,8 @@ channel come from the runs recorded in doc/records/chop_tt.txt.
        and the buffers' white noise, which the plan did not count, adds
        more (design failure notes, notes 41 and 44).
      - chop_noise, its servo group; the noise row stands in
-       signoff/pending
+       signoff/pending; the input switches by the own row input_switch
+       (37.8 kohm at ss_cold, chop run)
    * - C2
      - C_dsl swapping at every edge draws about 100 nA from the servo, and
        a 300 mV offset needs 600 mV between vdp and vdn.

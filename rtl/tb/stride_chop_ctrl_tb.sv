@@ -83,7 +83,7 @@ module stride_chop_ctrl_tb;
     end
 
     // ------------------------------------------------------------------------
-    // stimulus helpers
+    // stimulus tasks
     // ------------------------------------------------------------------------
     // Inputs move only late in the low half of the clock, 0.05 to 0.2 of a
     // period before the rising edge, because a change inside the

@@ -89,7 +89,8 @@ are listed in the following table.
 | stride_rb | g ref vdd vss pb | balanced pseudo-resistor of about 1 Gohm from an OTA input to ref |
 | stride_dsl | vdd vss out ref settle p1 p1b p2 p2b pb vdp vdn | Gm-C servo of out less ref with chopped class-AB buffers, time constant cut while settle is high |
 | stride_ovld | vdd vss out pb ovld | window comparator that restarts the settle count after an electrode step |
-| stride_chop_channel | vdd vss inp inn iref clk rst_n out ref | the chopped channel |
+| stride_chop_core | vdd vss inp inn iref p1 p1b p2 p2b settle out fb ref pb | choppers, capacitors, OTA, input bias and servo, with the OTA output (out) apart from the node it feeds back (fb) |
+| stride_chop_channel | vdd vss inp inn iref clk rst_n out ref | the chopped channel: stride_chop_core with out and fb joined, the controller, the phase driver and the overload comparator |
 
 ## 2 Results
 
@@ -212,6 +213,7 @@ in the following table.
 | power | at most 1.5 uW | 0.895 uW | met at tt, pending | schematic, controller from Liberty leakage | records, chop_tran |
 | function_ecg | 33 to 34.5 dB | no figure | the run stops with a time step too small 36.5 ms into the excerpt (pending) | schematic | records, chop_ecg |
 | logic_bench | 0 failures | 0 | met | RTL and gate netlist in Icarus | chop run, chop_logic |
+| input_switch (own row) | at most 60 kohm | 1.69 kohm | met, 37.8 kohm at worst (ss_cold) | schematic | chop run, chop_switch |
 | chop_phase_gap (own row) | at least 1 ns | 14.4 ns | met, 11.9 ns at worst (ff_hot) | schematic | chop run, chop_clk |
 | chop_rate (own row) | 16383 to 16385 Hz | 16384 Hz | met at every corner | event models | chop run, chop_clk |
 | chop_settle_edges (own row) | 32 | 32 | met at every corner | event models | chop run, chop_clk |
