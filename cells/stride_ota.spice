@@ -10,9 +10,16 @@
 * The input side of the mirror is a plain diode. nc is a replica stack that
 * holds x at the diode's Vgs, so M3 and M4 see the same Vds. A second cascode
 * on the diode side needs a threshold above two saturation voltages, which
-* the long sg13_lv_nmos (0.1 V at ff_hot) does not have. The inn devices
-* land on t1, one diode above d1, so that their drains sit near o1 like those
-* of the inp devices and the gate currents of the two inputs stay matched.
+* the long sg13_lv_nmos (0.1 V at ff_hot) does not have.
+*
+* Each inn unit drains near the node of its inp counterpart, so the two
+* inputs tunnel alike. Pair B's inn half lands on the diode d1, beside pair
+* C's inp half on x, and the other inn units land on t1, one diode above d1,
+* near o1. A drain well below the gate cancels part of the gate-to-source
+* tunnelling through its overlap, and t1 and o1 hold their level while the
+* gates follow ref, so only the low nodes d1 and x keep that cancellation at
+* 0.9 V. When hot, Mx loses more Vgs than M6, t1 falls below o1, the inn
+* node tunnels less, and out sits a few tens of mV above ref.
 *
 * The input devices are kept near minimum area on purpose. Their gate
 * current, mostly gate-to-source overlap tunnelling, is about 160 fA per um
@@ -37,8 +44,8 @@ XMa3  o1  inp ta  ta  sg13_lv_pmos w=0.22u l=0.5u     ; direct
 XMa4  o1  inp ta  ta  sg13_lv_pmos w=0.22u l=0.5u     ; direct
 
 * pair B, 2:1, inp half small
-XMb1  t1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u     ; 33 nA over two units
-XMb2  t1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u     ; own instance, own mismatch
+XMb1  d1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u     ; 33 nA over two units, onto the diode like Mc2
+XMb2  d1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u     ; own instance, own mismatch
 XMb3  o1  inp tb  tb  sg13_lv_pmos w=0.3u  l=0.3u     ; 17 nA, direct
 
 * pair C, 1:2, inp half large
@@ -47,7 +54,7 @@ XMc2  x   inp tc  tc  sg13_lv_pmos w=0.3u  l=0.3u     ; 33 nA over two units, in
 XMc3  x   inp tc  tc  sg13_lv_pmos w=0.3u  l=0.3u     ; own instance, own mismatch
 
 * mirror, 75 nA a side, output cascoded by the common-gate device
-XMx   t1  t1  d1  vss sg13_lv_nmos w=4u    l=1u       ; level shift, inn drains near o1
+XMx   t1  t1  d1  vss sg13_lv_nmos w=4u    l=1u       ; 42 nA level shift, t1 near o1 at ff, 0 C
 XM3   d1  d1  vss vss sg13_lv_nmos w=1u    l=8u       ; plain diode, narrow so Vgs clears Vdsat at ff_hot
 XM4   x   d1  vss vss sg13_lv_nmos w=1u    l=8u       ; output device drains into x
 XMcg  o1  nc  x   vss sg13_lv_nmos w=2u    l=1u       ; common-gate device, gmc

@@ -32,8 +32,8 @@ XMa3  o1  inp ta  ta  sg13_lv_pmos w=0.22u l=0.5u
 XMa4  o1  inp ta  ta  sg13_lv_pmos w=0.22u l=0.5u
 
 * pair B
-XMb1  t1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u
-XMb2  t1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u
+XMb1  d1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u
+XMb2  d1  inn tb  tb  sg13_lv_pmos w=0.3u  l=0.3u
 XMb3  o1  inp tb  tb  sg13_lv_pmos w=0.3u  l=0.3u
 
 * pair C, inp half on o1 where stride_ota lands it on x

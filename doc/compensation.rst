@@ -85,7 +85,7 @@ only, at tt. The sweeps run at tt (1.0 V, 27 C).
 The share hardly moves the loop at tt. Between 0.33 and 1 the unity-gain
 frequency stays within 6% and the phase margin at 10 pF within 4 degrees,
 with the chosen 0.56 highest at every load. The share moves the output level
-by 19 mV and the 50 Hz supply rejection by 5.4 dB over the sweep. The sweep
+by 21 mV and the 50 Hz supply rejection by 4.0 dB over the sweep. The sweep
 is given below (schematic run, tt).
 
 .. list-table::
@@ -102,43 +102,43 @@ is given below (schematic run, tt).
      - PSRR 50 Hz (dB)
      - PSRR 1 kHz (dB)
    * - 0.33
-     - 177
-     - 107.6
-     - 105.3
-     - 101.2
-     - 3172
-     - -17.4
-     - 81.6
-     - 53.1
+     - 180
+     - 107.5
+     - 105.1
+     - 101.0
+     - 3223
+     - -5.1
+     - 78.6
+     - 53.3
    * - **0.56**
-     - 176
+     - 179
      - 110.7
      - 108.3
      - 104.1
-     - 3145
-     - -10.9
-     - 79.5
-     - 53.1
+     - 3197
+     - 4.1
+     - 77.1
+     - 53.2
    * - 0.78
-     - 171
+     - 174
      - 107.8
      - 105.4
-     - 101.4
-     - 3140
-     - -3.9
-     - 78.0
-     - 53.0
+     - 101.3
+     - 3191
+     - 10.7
+     - 76.0
+     - 53.2
    * - 1.00
-     - 168
+     - 171
      - 106.4
      - 104.0
      - 100.1
-     - 3136
-     - 1.9
-     - 76.2
-     - 53.0
+     - 3187
+     - 15.5
+     - 74.6
+     - 53.1
 
-The input-referred noise is 140.3 to 141.0 uVrms at every share point. It is
+The input-referred noise is 140.1 to 140.8 uVrms at every share point. It is
 set by the input gate current and flicker noise, not by the compensation.
 
 .. figure:: figures/compensation_share.png
@@ -150,9 +150,9 @@ set by the input gate current and flicker noise, not by the compensation.
 ========================
 
 Cc sets the gain-bandwidth, and the channel bandwidth follows it as 1/Cc
-(4821 Hz at 1.2 pF, 2321 Hz at 2.5 pF). The phase margin at 10 pF stays
-between 98 and 107 degrees across the sweep. The chosen 1.84 pF gives 3145 Hz at tt,
-and the sign-off run gives 2566 Hz at ss_hot with the extracted OTA, above
+(4897 Hz at 1.2 pF, 2360 Hz at 2.5 pF). The phase margin at 10 pF stays
+between 97.9 and 107 degrees across the sweep. The chosen 1.84 pF gives 3197 Hz at
+tt, and the stride run gives 2609 Hz at ss_hot with the extracted OTA, above
 the 2 kHz of the bandwidth stretch row. Note that a smaller Cc would still
 hold the phase margin row at tt, and the margin at the other corners was not
 swept. The sweep is given below (schematic run, tt).
@@ -171,41 +171,41 @@ swept. The sweep is given below (schematic run, tt).
      - PSRR 50 Hz (dB)
      - PSRR 1 kHz (dB)
    * - 1.20
-     - 272
-     - 108.8
+     - 276
+     - 108.7
      - 104.8
-     - 98.0
-     - 4821
-     - -10.9
-     - 82.1
-     - 56.7
+     - 97.9
+     - 4897
+     - 4.1
+     - 79.5
+     - 56.9
    * - 1.50
-     - 217
+     - 220
      - 109.9
      - 106.8
-     - 101.6
-     - 3860
-     - -10.9
-     - 80.9
-     - 54.8
+     - 101.5
+     - 3923
+     - 4.1
+     - 78.3
+     - 55.0
    * - **1.84**
-     - 176
+     - 179
      - 110.7
      - 108.3
      - 104.1
-     - 3145
-     - -10.9
-     - 79.5
-     - 53.1
+     - 3197
+     - 4.1
+     - 77.1
+     - 53.2
    * - 2.50
-     - 130
+     - 132
      - 111.7
      - 109.9
      - 107.0
-     - 2321
-     - -10.9
-     - 77.1
-     - 50.4
+     - 2360
+     - 4.1
+     - 75.1
+     - 50.6
 
 .. figure:: figures/compensation_cc.png
 
@@ -218,11 +218,12 @@ swept. The sweep is given below (schematic run, tt).
 
 The reference leaves the loop and the bandwidth unchanged, and sets the
 tails' room. From 0.36 to 0.48 of the supply the least tail margin falls
-from 151 mV to 39 mV at tt, about 9.3 mV for each 1% of the supply, and the
-50 Hz supply rejection falls by 6.8 dB. The slow cold corner at 0.9 V has
-the least room, and there the sign-off run leaves the tails 22.8 mV across
-mismatch at 0.36, so the reference is held at the low end of the 0.35 to 0.5
-that the specification allows. The sweep is given below (schematic run, tt).
+from 150 mV to 39 mV at tt, about 9.2 mV for each 1% of the supply, and the
+50 Hz supply rejection falls by 4.7 dB. The slow cold corner at 0.9 V has
+the least room, and there the stride run leaves the tails 33.9 mV across
+the 29 of 30 mismatch samples that find an operating point at 0.36, so the
+reference is held at the low end of the 0.35 to 0.5 that the specification
+allows. The sweep is given below (schematic run, tt).
 
 .. list-table::
    :header-rows: 1
@@ -236,36 +237,37 @@ that the specification allows. The sweep is given below (schematic run, tt).
      - PSRR 1 kHz (dB)
      - Bandwidth (Hz)
    * - **0.36**
-     - 151
-     - 90
-     - -10.9
-     - 79.5
-     - 53.1
-     - 3145
+     - 150
+     - 87
+     - 4.1
+     - 77.1
+     - 53.2
+     - 3197
    * - 0.40
-     - 113
-     - 90
-     - -9.9
-     - 77.9
-     - 52.2
-     - 3145
+     - 112
+     - 91
+     - 2.6
+     - 76.1
+     - 52.3
+     - 3196
    * - 0.44
-     - 75
-     - 75
-     - -11.0
-     - 76.2
-     - 51.3
-     - 3144
+     - 74
+     - 74
+     - 2.2
+     - 75.1
+     - 51.4
+     - 3194
    * - 0.48
      - 39
      - 39
-     - -12.0
-     - 72.7
-     - 50.4
-     - 3139
+     - -0.4
+     - 72.4
+     - 50.6
+     - 3189
 
 The least margin column is the least saturation margin over the tails,
-mirrors, common-gate device and second stage.
+mirrors, common-gate device, second stage and bias devices, from the same
+run's printed figures.
 
 .. figure:: figures/compensation_ref.png
 
@@ -277,7 +279,7 @@ mirrors, common-gate device and second stage.
 ==================
 
 The Miller OTA (cells/stride_ota_miller.spice) keeps every device of
-stride_ota at the same 609 nA of OTA current, lands all inp units on o1, and
+stride_ota at the same 619 nA of OTA current, lands all inp units on o1, and
 returns Cc from out to o1 through a nulling resistor Rz. It is a comparison
 only and passes or fails nothing. Two points are run. The first has Rz near
 1.4/gm6 (0.40 Mohm), which moves the right-half-plane zero into the left
@@ -301,35 +303,35 @@ the output pole, with 0.73 pF, a point taken from a coarse search at tt for
      - 2.41
      - 0.73
    * - unity-gain frequency at 10 pF (kHz)
-     - 176.5
-     - 179.9
-     - 73.4
-     - 223.8
+     - 179.2
+     - 182.7
+     - 74.4
+     - 228.8
    * - phase margin at 2 / 5 / 10 pF (deg)
      - 110.7 / 108.3 / 104.1
-     - 110.3 / 107.6 / 103.0
-     - 79.9 / 60.7 / 46.0
-     - 60.0 / 73.3 / 70.7
+     - 110.3 / 107.6 / 102.9
+     - 80.2 / 60.9 / 46.2
+     - 59.2 / 73.0 / 70.7
    * - supply rejection at 50 Hz (dB)
-     - 79.5
-     - 78.9
-     - 74.5
-     - 80.1
+     - 77.1
+     - 77.6
+     - 73.0
+     - 77.9
    * - supply rejection at 1 kHz (dB)
-     - 53.1
-     - 53.0
-     - 50.4
-     - 60.6
+     - 53.2
+     - 53.2
+     - 50.6
+     - 60.7
    * - channel bandwidth into 5 pF (Hz)
-     - 3145
-     - 3139
-     - 2379
-     - 7619
+     - 3197
+     - 3191
+     - 2420
+     - 7735
    * - bandwidth per uA of OTA current (Hz/uA)
-     - 5166
-     - 5153
+     - 5162
+     - 5150
      - 3908
-     - 12515
+     - 12492
 
 Against the first Miller point, stride_ota gives 32% more bandwidth per
 microampere with a 24% smaller Cc and keeps over 100 degrees where the
@@ -341,9 +343,9 @@ between an rhigh resistor and gm6 of the second stage rather than from Cc.
 =========
 
 Both Miller points were sized at tt alone, and each loses its margin at
-one of the other corners. The first has 35.7 degrees at 10 pF at ff_hot, and
-the second 41.2 degrees at 2 pF at ss_cold, both under the 45 degrees that
-stride_ota must hold. stride_ota keeps at least 102 degrees at every corner.
+one of the other corners. The first has 35.8 degrees at 10 pF at ff_hot, and
+the second 40.7 degrees at 2 pF at ss_cold, both under the 45 degrees that
+stride_ota must hold. stride_ota keeps at least 101.9 degrees at every corner.
 The figures are given below (corner run, schematic).
 
 .. list-table::
@@ -357,36 +359,39 @@ The figures are given below (corner run, schematic).
      - Miller, large Rz
    * - ss_cold
      - PM 2 / 5 / 10 pF (deg)
-     - 111.6 / 109.4 / 105.7
-     - 95.9 / 74.2 / 57.2
-     - 41.2 / 62.5 / 71.4
+     - 111.7 / 109.5 / 105.7
+     - 96.2 / 74.4 / 57.3
+     - 40.7 / 62.0 / 71.2
    * - ss_cold
      - bandwidth (Hz)
-     - 3149
-     - 2369
-     - 7350
+     - 3186
+     - 2397
+     - 7427
    * - ss_hot
      - PM 2 / 5 / 10 pF (deg)
      - 111.0 / 108.3 / 104.0
-     - 81.1 / 62.7 / 48.2
-     - 63.3 / 76.1 / 73.5
+     - 81.4 / 62.9 / 48.4
+     - 62.7 / 75.9 / 73.6
    * - ss_hot
      - bandwidth (Hz)
-     - 2571
-     - 1931
-     - 6110
+     - 2614
+     - 1967
+     - 6195
    * - ff_hot
      - PM 2 / 5 / 10 pF (deg)
-     - 109.5 / 106.7 / 102.0
-     - 64.8 / 47.9 / 35.7
-     - 80.0 / 68.9 / 55.0
+     - 109.4 / 106.6 / 101.9
+     - 65.0 / 48.0 / 35.8
+     - 79.3 / 69.3 / 55.6
    * - ff_hot
      - bandwidth (Hz)
-     - 3071
-     - 2328
-     - 7686
+     - 3172
+     - 2406
+     - 7925
 
 Supply rejection and the output level at every corner are in the record.
+The large-Rz Miller point has no output level at ff_hot, because its
+channel_op run stopped on a singular matrix there, a failure that the
+record lists.
 
 8 Not covered
 =============

@@ -12,8 +12,10 @@ Stride biopotential channel datasheet
 Stride is one channel of a biopotential front end for wearable ECG and EMG
 patches, on IHP SG13G2. It is a capacitively coupled amplifier with a
 midband gain of 34 dB (Cin/Cf = 30 pF/600 fF) from the electrode pair inp,
-inn to out less ref, with a passband from under 0.7 Hz to over 2.5 kHz into
-the 5 pF sampling capacitor of an ADC at every corner. It draws 0.77 uW from
+inn to out less ref. Its passband runs from under the 2 Hz of the
+high-pass row to over 2.6 kHz into the 5 pF sampling capacitor of an ADC at
+every corner of section 4, and its lower end stays under 2 Hz at every
+crossing of supply and temperature (section 5.3). It draws 0.78 uW from
 1.0 V at 27 C.
 
 The OTA has two stages with hybrid frequency compensation. Three unbalanced
@@ -151,15 +153,9 @@ corners (bcs, wcs) apply to resistors, MIM capacitors and HBTs together.
 
 Every row of the specification that is met is listed in the following
 table, with the value at the worst corner. "Stride run" is ``signoff run
-signoff/stride.toml`` on the committed netlists and layout, and each figure
-comes from the extracted OTA inside the schematic channel unless the table
-says schematic. Stretch rows gate nothing. The figures are those of the
-stride run of 2026-12-25, before the bias was mended for the review's
-finding M2 and the model took its three-terminal pseudo-resistor law. The
-README's table gives the runs of 2026-12-26, which differ most in
-headroom (12.2 mV at ss_hot), the high-pass corner (0.874 Hz at ff_hot) and
-the model's high-pass corner (0.805 Hz), and this datasheet is brought up
-to date with the chopped channel's.
+signoff/stride.toml`` of 2026-12-26 on the committed netlists and layout,
+and each figure comes from the extracted OTA inside the schematic channel
+unless the table says schematic. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -172,33 +168,33 @@ to date with the chopped channel's.
      - Source and run
    * - gain, differential to out less ref, 100 Hz
      - 33 to 34.5 dB
-     - 33.94 dB
-     - tt (33.88 dB at ss_hot)
+     - 33.93 dB
+     - tt (33.85 dB at ss_hot)
      - extracted OTA, stride run, channel_ac
    * - bandwidth, upper -3 dB into 5 pF
      - at least 1 kHz
-     - 2566 Hz
+     - 2609 Hz
      - ss_hot
      - extracted OTA, stride run, channel_ac
    * - bandwidth_stretch
      - at least 2 kHz
-     - 2566 Hz
+     - 2609 Hz
      - ss_hot
      - extracted OTA, stride run, channel_ac
    * - highpass, lower -3 dB
      - at most 2 Hz
-     - 0.680 Hz
-     - tt
+     - 0.814 Hz
+     - ff_hot
      - extracted OTA, stride run, channel_ac
    * - ota_phase_margin, unity-gain follower, 2 to 10 pF
      - at least 45 deg
-     - 100.6 deg
+     - 100.4 deg
      - ff_hot, 10 pF
      - extracted OTA, stride run, ota_loop
    * - ota_phase_margin_mismatch, 30 samples, 2 and 10 pF
      - at least 45 deg
-     - 98.2 deg
-     - ff_hot, 10 pF, sample 13
+     - 97.2 deg
+     - ff_hot, 10 pF, sample 25
      - extracted OTA, stride run, ota_loop
    * - loop_phase_margin, channel loop, 2 to 10 pF
      - at least 45 deg
@@ -207,13 +203,8 @@ to date with the chopped channel's.
      - extracted OTA, stride run, channel_loop
    * - output_level, out less ref
      - -100 to 100 mV
-     - -10.0 mV
-     - tt
-     - extracted OTA, stride run, channel_op
-   * - output_level_mismatch, 30 samples
-     - -100 to 100 mV
-     - 45.0 mV
-     - ff_hot, sample 19
+     - 26.6 mV
+     - ff_hot
      - extracted OTA, stride run, channel_op
    * - reference_ratio, ref over vdd
      - 0.35 to 0.5
@@ -222,29 +213,29 @@ to date with the chopped channel's.
      - schematic, stride run, channel_op
    * - headroom, least saturation margin
      - at least 0 mV
-     - 29.5 mV
-     - ff_hot
+     - 12.2 mV
+     - ss_hot
      - extracted OTA, stride run, channel_op
    * - power, 1.0 V and 27 C
      - at most 1.5 uW
-     - 0.772 uW
+     - 0.784 uW
      - tt
      - extracted OTA, stride run, channel_tran
    * - function, 2 mVpp 100 Hz sine
      - 33 to 34.5 dB
      - 33.92 dB
-     - ff_hot (33.86 dB least)
+     - ff_hot (33.83 dB least)
      - extracted OTA, stride run, channel_tran
    * - function_ecg, one-second ECG record
      - 33 to 34.5 dB
-     - 33.67 dB
+     - 33.69 dB
      - tt
      - extracted OTA, stride run, channel_ecg
    * - model_agreement, closed-loop bandwidth of the model against the
        transistors
      - at most 15%
-     - 0.98%
-     - ff_hot (0.76% least)
+     - 0.95%
+     - ff_hot (0.65% least)
      - model fitted at the corner against the extracted OTA, stride run,
        model_fit
 
@@ -265,7 +256,7 @@ which every sign-off run prints.
      - Reason
    * - noise, input-referred, 1 Hz to 1 kHz
      - at most 10 uVrms
-     - 157.8 uVrms at ss_hot (139.0 to 157.8 uVrms over the corners),
+     - 157.8 uVrms at ss_hot (138.7 to 157.8 uVrms over the corners),
        extracted OTA, stride run, channel_noise
      - Out of reach while the sg13_lv input gates are DC-coupled to Tohm
        nodes. The 90 um2 of input a node that 10 uVrms needs tunnels 3.4 to
@@ -277,20 +268,29 @@ which every sign-off run prints.
      - at most 5 uVrms
      - 157.8 uVrms at ss_hot
      - as the row noise
+   * - output_level_mismatch, 30 samples at each corner
+     - -100 to 100 mV
+     - -19.2 to 49.0 mV over 119 of 120 values, 49.0 mV at ff_hot,
+       sample 16, extracted OTA, stride run, channel_op
+     - Mismatch sample 13 at ss_cold finds no operating point, since the
+       bias was mended for the review's finding M2 (design failure notes,
+       note 28).
 
-The pending list also holds three items that are not rows of the
-specification: the pseudo-resistors and their bias on sg13_hv devices
-(design failure notes, notes 9 and 18), one of 400 samples of the 200-sample
-mismatch run of channel_op without an operating point (note 25), and a gap
-in the kit's DRC deck for wide-metal spacing, which the project's own rule
-check covers.
+The pending list also holds items that are not rows of the specification:
+the pseudo-resistors and their bias on sg13_hv devices (design failure
+notes, notes 9 and 18), the samples of the 200-sample mismatch run of
+channel_op at ss_cold that find no operating point or hold a bias device
+inside triode (note 25), the pseudo-resistance row of the crossings run,
+a gap in the kit's DRC deck for wide-metal spacing, which the project's own
+rule check covers, and the open parts of the chopped channel.
 
 5.3 The project's own rows
 --------------------------
 
 The project holds itself to the further rows in the following table. "OTA
-run" is ``signoff run signoff/stride_ota.toml`` and "step run" is ``signoff
-run signoff/stride_step.toml``.
+run" is ``signoff run signoff/stride_ota.toml``, "step run" is ``signoff
+run signoff/stride_step.toml`` and "schematic run" is ``signoff run
+signoff/stride_schematic.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -303,23 +303,35 @@ run signoff/stride_step.toml``.
      - Source and run
    * - highpass_margin
      - at most 1.8 Hz
-     - 0.680 Hz
-     - tt
+     - 0.814 Hz
+     - ff_hot
      - extracted OTA, stride run, channel_ac
+   * - highpass_schematic, the four corners of section 4
+     - at most 1.8 Hz
+     - 0.911 Hz
+     - ff_hot
+     - schematic OTA, schematic run, channel_ac
+   * - highpass_crossings, the four corners and the nine other crossings
+       of 0.9 and 1.1 V with 0 and 70 C, tt, ss and ff each with their own
+       passives
+     - at most 2 Hz
+     - 1.637 Hz
+     - ff with bcs passives, 0.9 V, 0 C (0.414 Hz least)
+     - schematic OTA, schematic run, channel_ac
    * - ota_drawn_phase_margin, 10 pF
      - at least 45 deg
-     - 100.2 deg
+     - 100.5 deg
      - ff_hot
      - extracted OTA with bias from kit devices in the testbench, OTA run,
        ota_drawn_loop
    * - tail_margin_mismatch, 30 samples
      - at least 0 mV
-     - 22.8 mV
-     - ss_cold, sample 21
+     - 33.9 mV over 29 samples, open: sample 13 finds no operating point
+     - ss_cold, sample 11
      - extracted OTA, stride run, channel_op
    * - leakage_offset, one feedback network
      - -10 to 10 mV
-     - -0.66 mV
+     - -0.51 mV
      - ss_hot
      - schematic, stride run, fb_rpr
    * - rhigh_thermal_noise, ratio to a plain resistor
@@ -327,26 +339,27 @@ run signoff/stride_step.toml``.
      - 1.00
      - every corner
      - schematic, stride run, ref_op
-   * - step_dead_time, +300 mV on inp with -300 or +300 mV on inn
+   * - step_dead_time, +300 mV on inp, alone or with +300 mV on inn
      - at most 10 s
-     - 2.41 s
-     - ss_cold, -300 mV on inn
+     - 2.32 s
+     - ss_cold, inp alone
      - extracted OTA, step run, channel_step
    * - power_up_time
      - at most 10 s
-     - 2.91 s
+     - 2.87 s
      - ss_cold
      - extracted OTA, step run, channel_powerup
    * - model_highpass, lower -3 dB of the model
      - at most 2 Hz
-     - 1.40 Hz
-     - tt (0.50 Hz least, ss_hot)
+     - 0.784 Hz
+     - ff_hot (0.334 Hz least, ss_cold)
      - model, stride run, model_fit
 
-With the schematic OTA the high-pass corner is 0.91 Hz at tt and 1.37 Hz at
-the worst crossing (ff transistors with wcs passives at 0 C). The extracted
-OTA draws less gate current, because the kit's post-layout flag shortens the
-overlap length, so the schematic figure is the design figure for this row.
+The extracted OTA draws less gate current than the schematic, because the
+kit's post-layout flag shortens the overlap length, so the schematic OTA's
+high-pass corner is the design figure. Its worst crossing is ff transistors
+with bcs passives at 0.9 V and 0 C. Every run of this section is of
+2026-12-26.
 
 6 Supply and common-mode rejection
 ==================================
@@ -360,10 +373,10 @@ CMRR is the differential gain over the gain from the common-mode source to
 out less ref, and PSRR is the differential gain over the gain from vdd to
 out less ref.
 
-The figures are given in the following table. They come from ``signoff sim
-verify/datasheet.toml channel_ac channel_rejection --corner
-tt,ss_cold,ss_hot,ff_hot`` with the extracted OTA (bench channel_rejection,
-no mismatch).
+The figures are given in the following table. They come from the run of
+2026-12-26 that ``make plots`` makes, ``signoff sim verify/datasheet.toml
+channel_ac channel_rejection --corner tt,ss_cold,ss_hot,ff_hot``, with the
+extracted OTA (bench channel_rejection, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -377,36 +390,36 @@ no mismatch).
      - PSRR, worst placement
      - PSRR, equal electrodes
    * - tt
-     - 33.95 dB
-     - 76.1 dB
-     - 76.5 dB
-     - 76.3 dB
-     - 78.6 dB
-     - 78.8 dB
+     - 33.93 dB
+     - 71.6 dB
+     - 71.2 dB
+     - 71.4 dB
+     - 77.5 dB
+     - 77.6 dB
    * - ss_cold
-     - 33.95 dB
-     - 57.5 dB
-     - 57.6 dB
-     - 57.6 dB
-     - 74.4 dB
+     - 33.93 dB
+     - 76.9 dB
+     - 77.8 dB
+     - 77.4 dB
      - 74.6 dB
+     - 74.7 dB
    * - ss_hot
-     - 33.88 dB
-     - 53.6 dB
-     - 53.5 dB
-     - 53.6 dB
+     - 33.85 dB
+     - 48.8 dB
+     - 48.7 dB
+     - 48.8 dB
+     - 73.0 dB
      - 73.1 dB
-     - 73.2 dB
    * - ff_hot
-     - 33.94 dB
-     - 67.8 dB
-     - 67.6 dB
-     - 67.7 dB
-     - 77.1 dB
-     - 77.2 dB
+     - 33.92 dB
+     - 62.1 dB
+     - 62.0 dB
+     - 62.0 dB
+     - 74.7 dB
+     - 74.8 dB
 
-The worst figures are 53.5 dB of CMRR and 73.1 dB of PSRR, both at ss_hot.
-The electrode imbalance moves CMRR by less than 0.4 dB at every corner,
+The worst figures are 48.7 dB of CMRR and 73.0 dB of PSRR, both at ss_hot.
+The electrode imbalance moves CMRR by less than 0.5 dB at every corner,
 because the input capacitor sees a high common-mode impedance at the gate
 node. The common-mode figure is therefore set by the channel's own
 common-mode gain. The runs hold no device mismatch, which will lower the
@@ -464,9 +477,10 @@ idtmod or absdelay. Its elements are listed in the following table.
      - Cin from each input to gp or gn (c_in), Cf from gn to out and from gp
        to ref (c_f), and c_p from each OTA input to vss
    * - pseudo-resistors
-     - i = i_pr (exp(v / v_pos) - exp(-v / v_neg)), one law for the network
-       on ref (g moves) and one for the network on out (f moves), with
-       thermal noise 4kT di/dv
+     - i = a_n (exp(-v_f / UT) - exp(-v_g / UT)) + a_p exp(v_f / (n_p UT))
+       (exp((v_g - v_f) / UT) - 1), with v_g and v_f the two ends of the
+       device against ref, one law for both networks, and thermal noise
+       4kT di/dv
    * - gate current
      - i_gate_p and i_gate_n into gp and gn, with shot noise 2q|i|
    * - OTA
@@ -502,45 +516,45 @@ run, model_fit).
      - ss_hot
      - ff_hot
    * - open-loop DC gain (dB)
-     - 80.6
-     - 78.9
-     - 68.4
-     - 80.0
+     - 80.4
+     - 78.8
+     - 68.0
+     - 79.7
    * - gain-bandwidth a0 f_p1 (kHz)
-     - 159.3
+     - 161.8
+     - 161.7
+     - 130.7
      - 159.8
-     - 128.7
-     - 155.0
    * - left-half-plane zero (kHz)
-     - 382
-     - 376
-     - 310
-     - 385
+     - 388
+     - 379
+     - 314
+     - 397
    * - right-half-plane zero (MHz)
-     - 15.2
-     - 16.1
-     - 14.1
-     - 14.5
+     - 15.7
+     - 16.6
+     - 14.6
+     - 15.1
    * - pole pair f_0 (MHz) and q
-     - 1.25, 1.16
-     - 1.33, 1.21
-     - 1.10, 1.08
-     - 1.14, 1.11
+     - 1.27, 1.16
+     - 1.34, 1.21
+     - 1.11, 1.07
+     - 1.16, 1.11
    * - gate current into gp, gn (fA)
-     - 113, 135
-     - 42, 52
-     - 50, 55
-     - 165, 123
-   * - pseudo-resistor on ref, i_pr (fA), v_pos and v_neg (mV)
-     - 11.4, 26.8, 26.1
-     - 12.9, 25.1, 24.1
-     - 11.5, 29.8, 29.8
-     - 9.3, 29.4, 30.5
+     - 98, 92
+     - 40, 42
+     - 47, 42
+     - 109, 35
+   * - pseudo-resistor a_n, a_p (fA) and n_p
+     - 10.9, 9.8, 1.60
+     - 10.8, 9.8, 1.57
+     - 11.5, 16.6, 1.71
+     - 8.1, 35.6, 1.66
    * - OTA input noise, white (nV/rtHz) and at 1 Hz (uV/rtHz)
-     - 181, 52.6
-     - 162, 51.9
-     - 205, 59.0
-     - 209, 54.5
+     - 179, 52.5
+     - 162, 51.8
+     - 204, 59.0
+     - 205, 54.5
 
 The model against the transistors is given in the following table (stride
 run, model_fit, transistor figures with the extracted OTA).
@@ -555,36 +569,33 @@ run, model_fit, transistor figures with the extracted OTA).
      - ss_hot
      - ff_hot
    * - upper corner, model (Hz)
-     - 3115
-     - 3114
-     - 2545
-     - 3036
+     - 3168
+     - 3154
+     - 2592
+     - 3137
    * - upper corner, transistors (Hz)
-     - 3139
-     - 3143
-     - 2566
-     - 3066
+     - 3191
+     - 3180
+     - 2609
+     - 3167
    * - bw_error_pct
-     - 0.76
-     - 0.92
+     - 0.71
      - 0.81
-     - 0.98
+     - 0.65
+     - 0.95
    * - high-pass corner, model (Hz)
-     - 1.40
-     - 0.60
-     - 0.50
-     - 1.20
+     - 0.525
+     - 0.334
+     - 0.339
+     - 0.784
    * - high-pass corner, transistors (Hz)
-     - 0.68
-     - 0.40
-     - 0.35
-     - 0.46
+     - 0.569
+     - 0.368
+     - 0.395
+     - 0.814
 
-The model's high-pass corner is about twice the transistors', although the
-operating points of the inputs agree within 3 mV and an AC run of the
-feedback network alone gives the fitted law's conductance. The cause has not
-been found (design failure notes, note 22), and the model's figure is the
-pessimistic one.
+The model's high-pass corner lies within 14.1% of the transistors' at every
+corner (own row model_highpass_agreement, at most 15%), below it at each.
 
 The model carries the electrode-step record at every corner, each
 electrode and both in both signs, and 10 s of ECG with a 300 mV offset step
@@ -607,33 +618,33 @@ holds every case).
      - Model (s)
      - Transistors, channel_step (s)
    * - ss_cold
-     - +300 mV on inp, on both
-     - 2.12
-     - 2.41
+     - +300 mV on inp with -300 mV on inn
+     - 2.35
+     - 2.32
    * - ss_hot
-     - -300 mV on inp with +300 mV on inn
-     - 2.06
-     - 0.24
+     - +300 mV on inp
+     - 1.07
+     - 1.14
    * - ff_hot
-     - -300 mV on inp with +300 mV on inn
-     - 0.45
-     - 0.052
+     - -300 mV on inn
+     - 0.093
+     - 0.102
    * - tt
-     - -300 mV on inp with +300 mV on inn
-     - 0.28
-     - 0.022
+     - -300 mV on inn
+     - 0.167
+     - 0.187
 
-The positive steps on inp, which set the longest transistor dead time at
-ss_cold and ss_hot, agree within 13%. Negative steps on inp recover 10 to 15
-times slower in the model than on transistors, so the model's dead times
-there are pessimistic (note 22). Every dead time is under 2.2 s in the
-model and under 2.5 s on transistors (``make step``, doc/records/step.txt,
+The positive steps on inp, which set the longest dead time at ss_cold and
+ss_hot, agree within 7%. Negative steps on inp recover two to three times
+faster in the model than on transistors, and a negative step on both
+electrodes ends at once in the model, so 7 of the 36 cases lie outside a
+factor of two (doc/records/step_comparison.txt). Every dead time is under
+2.4 s, in the model and on transistors (``make step``, doc/records/step.txt,
 every one of the 36 cases).
 
-In the ECG record the R-wave gain over the beats from 6 s to 10 s is 33.32 to
-33.50 dB over the corners, against 33.79 dB before the step at ss_cold, and
-the output's median then lies 5.0 mV (ff_hot) or less from the reference
-(model, doc/records/model.txt).
+In the ECG record the R-wave gain over the beats from 6 s to 10 s is 33.41 to
+33.63 dB over the corners, and the output's median then lies 18.6 mV
+(ff_hot) or less from the reference (model, doc/records/model.txt).
 
 .. figure:: figures/model_step.png
 

@@ -773,3 +773,74 @@ the netlist could then drift from the product. stride_chop_core now holds
 the analog channel with out and fb as separate ports, stride_chop_channel
 joins them and adds the controller, the phase driver and the overload
 comparator, and both frozen benches instantiate stride_chop_core.
+
+48 High-pass corner at ff, 0.9 V and 0 C
+========================================
+
+With the schematic OTA the high-pass corner was 2.21 Hz at ff transistors
+with bcs passives, 0.9 V and 0 C, a crossing that no run covered. Hand-run
+copies of channel_ac with 0 V sources between the feedback networks and the
+OTA inputs gave 415 fA out of inn and 308 fA out of inp there. All five inn
+units drained into t1, which the mirror diode and Mx hold near 0.37 V at
+either supply, while the gates follow ref and sat at 0.404 V. With the drain
+33 mV below the gate the overlap term at the drain hardly cancels the
+gate-to-source tunnelling: one 0.3/0.3 um unit at these voltages tunnels
+105 fA at its source and takes back 12 fA at its drain (hand-run device
+deck, operating point of the kit's PSP model). The inp node keeps pair C's
+inp half on x, 0.2 V below the gates, and so tunnelled less.
+
+Pair B's inn half (Mb1, Mb2) now drains into the mirror diode d1, beside
+pair C's inp half on x, so every inn unit drains near the node of its inp
+counterpart. The inn node then tunnels 304 fA at the crossing and the
+corner falls to 1.64 Hz. Mx carries 42 nA instead of 75 nA. The width of
+Mx trades the corner against the output level at hot corners, where Mx in
+weak inversion loses more Vgs than M6 in strong inversion and t1 falls up
+to 120 mV below o1. The variants below are from the same hand-run copies
+with the schematic OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mx (um)
+     - High-pass corner, ff, bcs, 0.9 V, 0 C (Hz)
+     - Output less ref, ff_hot (mV)
+     - Gate current at ff_hot, inn / inp (fA)
+   * - all inn units on t1, Mx 4/1 (before)
+     - 2.20
+     - 9.3
+     - 119 / 149
+   * - 4/1 (kept)
+     - 1.63
+     - 34.3
+     - 37 / 150
+   * - 2/1
+     - 1.75
+     - 26.5
+     - 63 / 150
+   * - 1/4
+     - 1.90
+     - 13.7
+     - 102 / 149
+   * - 0.3/4
+     - 2.01
+     - 5.3
+     - 133 / 150
+
+Mx stays 4/1 um. With the extracted OTA the output sits 26.6 mV above ref
+at ff_hot and 49.0 mV in the worst of 30 mismatch samples there (stride
+run), inside the 100 mV of the row. The move also changes the residue of
+the common-mode gain, because pair B's inn half now works at a larger Vds:
+CMRR at 50 Hz with the extracted OTA went from 76.3, 57.5, 50.8 and 64.9 dB
+to 71.2, 76.9, 48.7 and 62.0 dB at tt, ss_cold, ss_hot and ff_hot
+(channel_rejection, worse electrode placement). The specification sets no
+limit on it.
+
+In the 200-sample mismatch run of channel_op at ss_cold, 6 samples found
+no operating point after the move against 2 before, with the same 14
+samples holding a bias device inside triode. t1, the one inner node of the
+OTA that channel_op left out of its node set, now starts at 0.55 of the
+supply like o1, and 2 of the 200 samples then miss (13 and 73), while
+every one of the 200 at ff_hot converges. With that node set, channel_op of
+the compensation report's large-Rz Miller point stops on a singular matrix
+at ff_hot, a comparison figure that the record lists as a failure.
+

@@ -83,7 +83,8 @@ Figures quoted here are from the schematic at the named corner.
        transconductance while the noise stays.
      - medium
      - Every pair lands with the sign of the direct path (inp devices on o1
-       or x, inn devices on t1, one diode above the mirror's diode).
+       or x, each inn device on t1 or the mirror's diode beside its inp
+       counterpart).
      - row noise; the pair-ratio sweep of the compensation report
        (``make compensation``)
    * - R9
@@ -152,9 +153,11 @@ run is named.
        doubled). The rows rpr_min and rpr_max were removed, because the
        pseudo-resistors carry the gate current in the channel. fb_rpr still
        prints the zero-current figure.
-     - own row highpass_margin (at most 1.8 Hz) at every corner, 0.680 Hz
-       at tt (0.91 Hz on the schematic OTA, note 17); the crossings run,
-       1.37 Hz at its worst crossing on the schematic OTA
+     - own row highpass_margin (at most 1.8 Hz) at every corner, 0.814 Hz
+       at ff_hot in the stride run of 2026-12-26 (0.911 Hz on the
+       schematic OTA, note 17); own row highpass_crossings of
+       stride_schematic.toml, 1.637 Hz at its worst crossing on the
+       schematic OTA in the run of 2026-12-26
    * - N3
      - The tails had 3.2 mV of margin at ss_cold and sat 93 mV inside
        triode for 9.8 s after a differential 300 mV step.
@@ -230,8 +233,9 @@ channel come from the runs recorded in doc/records/chop_tt.txt.
      - medium
      - A configuration of the schematic OTA holds the corner with the
        physical gate current.
-     - own row highpass_schematic of stride_schematic.toml (at most
-       1.8 Hz at every corner)
+     - own rows highpass_schematic (at most 1.8 Hz at the locked corners)
+       and highpass_crossings (at most 2 Hz at every crossing) of
+       stride_schematic.toml
    * - M4
      - The README named a divider fault that no longer exists, and the
        noise pending row quoted figures that the runs did not give.
@@ -239,6 +243,12 @@ channel come from the runs recorded in doc/records/chop_tt.txt.
      - The README names the three planted faults, and the pending row
        is restated from channel_noise.
      - reading of the README and signoff/pending
+   * - M5
+     - The schematic OTA's high-pass corner was 2.21 Hz at ff with bcs
+       passives, 0.9 V and 0 C, a crossing no run covered.
+     - high
+     - Pair B's inn half drains into the mirror diode (note 48).
+     - own row highpass_crossings
    * - C1
      - A Miller servo passes its own input noise to the channel input at
        half its value.

@@ -108,35 +108,36 @@ and layout.
 
 | Row | Limit | Worst | Where | Range | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| gain | 33 to 34.5 dB | 33.84 dB | ss_hot | 33.84 to 33.93 dB | met | extracted OTA | stride run, channel_ac |
-| bandwidth | at least 1 kHz | 2609 Hz | ss_hot | 2609 to 3192 Hz | met | extracted OTA | stride run, channel_ac |
-| bandwidth_stretch | at least 2 kHz | 2609 Hz | ss_hot | 2609 to 3192 Hz | met (stretch) | extracted OTA | stride run, channel_ac |
-| highpass | at most 2 Hz | 0.874 Hz | ff_hot | 0.411 to 0.874 Hz | met | extracted OTA | stride run, channel_ac |
-| highpass_margin (own row) | at most 1.8 Hz | 0.874 Hz | ff_hot | 0.411 to 0.874 Hz | met | extracted OTA | stride run, channel_ac |
-| highpass_schematic (own row) | at most 1.8 Hz | 1.007 Hz | ff_hot | 0.506 to 1.007 Hz | met | schematic OTA | schematic run, channel_ac |
-| noise, 1 Hz to 1 kHz | at most 10 uVrms | 158.0 uVrms | ss_hot | 139.0 to 158.0 uVrms | missed, out of reach (pending) | extracted OTA | stride run, channel_noise |
-| noise_stretch | at most 5 uVrms | 158.0 uVrms | ss_hot | 139.0 to 158.0 uVrms | missed (stretch) | extracted OTA | stride run, channel_noise |
-| ota_phase_margin, 2 to 10 pF | at least 45 deg | 100.4 deg | ff_hot, 10 pF | 100.4 to 111.2 deg | met | extracted OTA | stride run, ota_loop |
-| ota_phase_margin_mismatch | at least 45 deg | 97.2 deg | ff_hot, 10 pF, sample 25 | 97.2 to 113.4 deg | met | extracted OTA | stride run, ota_loop |
-| ota_drawn_phase_margin (own row), 2 to 10 pF | at least 45 deg | 100.4 deg | ff_hot, 10 pF | 100.4 to 111.2 deg | met | extracted OTA, bias from kit devices in the bench | OTA run, ota_drawn_loop |
+| gain | 33 to 34.5 dB | 33.85 dB | ss_hot | 33.85 to 33.93 dB | met | extracted OTA | stride run, channel_ac |
+| bandwidth | at least 1 kHz | 2609 Hz | ss_hot | 2609 to 3191 Hz | met | extracted OTA | stride run, channel_ac |
+| bandwidth_stretch | at least 2 kHz | 2609 Hz | ss_hot | 2609 to 3191 Hz | met (stretch) | extracted OTA | stride run, channel_ac |
+| highpass | at most 2 Hz | 0.814 Hz | ff_hot | 0.368 to 0.814 Hz | met | extracted OTA | stride run, channel_ac |
+| highpass_margin (own row) | at most 1.8 Hz | 0.814 Hz | ff_hot | 0.368 to 0.814 Hz | met | extracted OTA | stride run, channel_ac |
+| highpass_schematic (own row) | at most 1.8 Hz | 0.911 Hz | ff_hot | 0.433 to 0.911 Hz | met | schematic OTA | schematic run, channel_ac |
+| highpass_crossings (own row), the four corners and the nine other crossings of supply and temperature with tt, ss and ff and their own passives | at most 2 Hz | 1.637 Hz | ff with bcs passives, 0.9 V, 0 C | 0.414 to 1.637 Hz | met | schematic OTA | schematic run, channel_ac |
+| noise, 1 Hz to 1 kHz | at most 10 uVrms | 157.8 uVrms | ss_hot | 138.7 to 157.8 uVrms | missed, out of reach (pending) | extracted OTA | stride run, channel_noise |
+| noise_stretch | at most 5 uVrms | 157.8 uVrms | ss_hot | 138.7 to 157.8 uVrms | missed (stretch) | extracted OTA | stride run, channel_noise |
+| ota_phase_margin, 2 to 10 pF | at least 45 deg | 100.4 deg | ff_hot, 10 pF | 100.4 to 111.3 deg | met | extracted OTA | stride run, ota_loop |
+| ota_phase_margin_mismatch | at least 45 deg | 97.2 deg | ff_hot, 10 pF, sample 25 | 97.2 to 113.6 deg | met | extracted OTA | stride run, ota_loop |
+| ota_drawn_phase_margin (own row), 2 to 10 pF | at least 45 deg | 100.5 deg | ff_hot, 10 pF | 100.5 to 111.3 deg | met | extracted OTA, bias from kit devices in the bench | OTA run, ota_drawn_loop |
 | loop_phase_margin, 2 to 10 pF | at least 45 deg | 90.4 deg | ff_hot, 10 pF | 90.4 to 91.0 deg | met | extracted OTA | stride run, channel_loop |
-| output_level | -100 to 100 mV | -9.40 mV | ss_cold | -9.40 to 6.87 mV | met | extracted OTA | stride run, channel_op |
-| output_level_mismatch | -100 to 100 mV | 33.3 mV | ff_hot, sample 16 | -27.6 to 33.3 mV over 118 of 120 values | missed: samples 6 and 27 at ss_cold find no operating point (pending) | extracted OTA | stride run, channel_op |
+| output_level | -100 to 100 mV | 26.6 mV | ff_hot | -3.46 to 26.6 mV | met | extracted OTA | stride run, channel_op |
+| output_level_mismatch | -100 to 100 mV | 49.0 mV | ff_hot, sample 16 | -19.2 to 49.0 mV over 119 of 120 values | missed: sample 13 at ss_cold finds no operating point (pending) | extracted OTA | stride run, channel_op |
 | reference_ratio | 0.35 to 0.5 | 0.360 | | 0.360 | met | schematic | stride run, channel_op |
 | headroom (saturation margin) | at least 0 mV | 12.2 mV | ss_hot | 12.2 to 86.8 mV | met | extracted OTA | stride run, channel_op |
-| tail_margin_mismatch (own row) | at least 0 mV | 36.1 mV | ss_cold | 28 of 30 samples | missed: samples 6 and 27 find no operating point (pending) | extracted OTA | stride run, channel_op |
+| tail_margin_mismatch (own row) | at least 0 mV | 33.9 mV | ss_cold, sample 11 | 29 of 30 samples | missed: sample 13 finds no operating point (pending) | extracted OTA | stride run, channel_op |
 | power, tt | at most 1.5 uW | 0.784 uW | tt | | met | extracted OTA | stride run, channel_tran |
-| function (100 Hz sine) | 33 to 34.5 dB | 33.82 dB | ss_hot | 33.82 to 33.91 dB | met | extracted OTA | stride run, channel_tran |
-| function_ecg, tt | 33 to 34.5 dB | 33.67 dB | tt | | met | extracted OTA | stride run, channel_ecg |
-| model_agreement | at most 15% | 0.98% | ff_hot | 0.75 to 0.98% | met | model against extracted OTA | stride run, model_fit |
-| model_highpass (own row) | at most 2 Hz | 0.805 Hz | ff_hot | 0.366 to 0.805 Hz | met | model | stride run, model_fit |
-| model_highpass_agreement (own row) | at most 15% | 12.4% | ss_hot | 7.8 to 12.4% | met | model against extracted OTA | stride run, model_fit |
+| function (100 Hz sine) | 33 to 34.5 dB | 33.83 dB | ss_hot | 33.83 to 33.92 dB | met | extracted OTA | stride run, channel_tran |
+| function_ecg, tt | 33 to 34.5 dB | 33.69 dB | tt | | met | extracted OTA | stride run, channel_ecg |
+| model_agreement | at most 15% | 0.95% | ff_hot | 0.65 to 0.95% | met | model against extracted OTA | stride run, model_fit |
+| model_highpass (own row) | at most 2 Hz | 0.784 Hz | ff_hot | 0.334 to 0.784 Hz | met | model | stride run, model_fit |
+| model_highpass_agreement (own row) | at most 15% | 14.1% | ss_hot | 3.6 to 14.1% | met | model against extracted OTA | stride run, model_fit |
 | leakage_offset (own row) | -10 to 10 mV | -0.51 mV | ss_hot | -0.51 to -0.05 mV | met | schematic | stride run, fb_rpr |
 | rhigh_thermal_noise (own row) | 0.9 to 1.1 | 1.00 | | 1.00 | met | schematic | stride run, ref_op |
-| step_dead_time (own row), +300 mV on inp with 0 or +300 mV on inn, ss_cold and ss_hot | at most 10 s | 2.30 s | ss_cold, 0 V on inn | 1.14 s (ss_hot) to 2.30 s | met | extracted OTA | step run, channel_step |
-| step_dead_time_tt (own row), -300 mV on inn | at most 10 s | 0.174 s | tt | | met | extracted OTA | step run, channel_step |
-| step_dead_time_ff_hot (own row), -300 mV on inp and +300 mV on inn | at most 10 s | 0.163 s | ff_hot | | met | extracted OTA | step run, channel_step |
-| power_up_time (own row) | at most 10 s | 2.84 s | ss_cold | 3.5 us (tt) to 2.84 s | met | extracted OTA | step run, channel_powerup |
+| step_dead_time (own row), +300 mV on inp with 0 or +300 mV on inn, ss_cold and ss_hot | at most 10 s | 2.32 s | ss_cold, 0 V on inn | 1.14 s (ss_hot) to 2.32 s | met | extracted OTA | step run, channel_step |
+| step_dead_time_tt (own row), -300 mV on inn | at most 10 s | 0.187 s | tt | | met | extracted OTA | step run, channel_step |
+| step_dead_time_ff_hot (own row), -300 mV on inp and +300 mV on inn | at most 10 s | 0.144 s | ff_hot | | met | extracted OTA | step run, channel_step |
+| power_up_time (own row) | at most 10 s | 2.87 s | ss_cold | 3.5 us (tt) to 2.87 s | met | extracted OTA | step run, channel_powerup |
 
 The drawn OTA covers 8571 um2 with zero DRC errors and an LVS match, and
 its layout passes the project's own LU.b and wide-metal spacing checks
@@ -146,8 +147,12 @@ The extracted OTA draws about a quarter less gate current than the
 schematic, because Magic's netlist sets the kit's post-layout flag, which
 shortens the overlap length and with it the overlap tunnelling (design
 failure notes, note 17). The high-pass corner with the schematic OTA is
-therefore the design figure, held by the own row highpass_schematic: at
-most 1.007 Hz over the corners (schematic run) against 1.8 Hz.
+therefore the design figure. The own row highpass_schematic holds it to
+1.8 Hz at the four locked corners (at most 0.911 Hz, schematic run), and the
+own row highpass_crossings holds it to the specification's 2 Hz at those
+corners and at the nine other crossings of 0.9 and 1.1 V with 0 and 70 C,
+tt, ss and ff transistors each with their own passives (at most 1.637 Hz,
+at ff with bcs passives, 0.9 V and 0 C, schematic run).
 
 CI runs the longest electrode-step cases of each corner. All nine
 cases at every corner (`make step`), the shortest bench of each block at the
