@@ -86,7 +86,7 @@ The ports of stride_channel are listed in the following table.
    * - ref
      - output
      - reference at 0.36 of the supply, for a pseudo-differential ADC. It
-       must see no more than a sampling capacitor.
+       must see no more than the 5 pF sampling capacitor of section 4.
 
 4 Operating conditions
 ======================
@@ -106,11 +106,13 @@ The channel is specified under the conditions in the following table.
    * - reference current into iref
      - 10 nA
    * - load on out
-     - 5 pF
+     - 5 pF, connected at all times
    * - load on ref
-     - 5 pF
+     - 5 pF, connected at all times
    * - electrode impedance, each input
      - 51 kohm parallel 47 nF
+   * - common-mode interference on the electrodes
+     - none (no common-mode input range is specified)
 
 The figures are taken at the four corners in the following table. Passive
 corners (bcs, wcs) apply to resistors, MIM capacitors and HBTs together.
@@ -144,6 +146,21 @@ corners (bcs, wcs) apply to resistors, MIM capacitors and HBTs together.
      - 1.1 V
      - 70 C
      - bcs
+
+Every row of section 5 is taken with the load capacitors on out and ref
+connected at all times (5 pF each, or 2 to 10 pF on out in the phase margin
+rows). An ADC that samples onto its own capacitor must reset it near the
+reference level, or let it track long enough for out and ref to settle. A
+capacitor reset to a rail between short tracking windows draws a charge that
+out recovers only at the channel's own bandwidth and ref only through the
+reference divider, and the held samples then fall short of the gain row. No
+run of the project covers such sampling.
+
+Every row is taken with no common-mode interference on the electrodes. The
+electrodes' common mode reaches the OTA's inputs through Cin undivided, and a
+large one takes the input pairs out of saturation and moves the gain outside
+its row. No common-mode input range is specified or measured, and the
+rejection figures of section 6 are small-signal figures.
 
 5 Electrical characteristics
 ============================
@@ -339,12 +356,17 @@ signoff/stride_schematic.toml``.
      - 1.00
      - every corner
      - schematic, stride run, ref_op
-   * - step_dead_time, +300 mV on inp, alone or with +300 mV on inn
+   * - step_dead_time, +300 mV on inp, alone or with +300 mV on inn. The
+       dead time runs from the end of the step's 1 ms edge until the output
+       stays within 100 mV of the reference with every tail of the OTA
+       saturated. It does not cover the input pairs' own devices.
      - at most 10 s
      - 2.32 s
      - ss_cold, inp alone
      - extracted OTA, step run, channel_step
-   * - power_up_time
+   * - power_up_time, from the start of a 10 us supply ramp with the
+       electrodes at the body level until the output stays within 0.2 V of
+       the reference with every tail of the OTA saturated
      - at most 10 s
      - 2.87 s
      - ss_cold
@@ -358,8 +380,11 @@ signoff/stride_schematic.toml``.
 The extracted OTA draws less gate current than the schematic, because the
 kit's post-layout flag shortens the overlap length, so the schematic OTA's
 high-pass corner is the design figure. Its worst crossing is ff transistors
-with bcs passives at 0.9 V and 0 C. Every run of this section is of
-2026-12-26.
+with bcs passives at 0.9 V and 0 C.
+
+After a negative step on inp the gain recovers more slowly than the dead
+time, and at ss_hot it fails to come back within 1 dB until well after the
+dead time ends. Every run of this section is of 2026-12-26.
 
 6 Supply and common-mode rejection
 ==================================
@@ -601,10 +626,13 @@ The model carries the electrode-step record at every corner, each
 electrode and both in both signs, and 10 s of ECG with a 300 mV offset step
 on inp at 2 s. Both come from ``make model-records`` (``signoff run
 verify/model.toml``), which fits the model afresh in every run, and are
-recorded with their failures in doc/records/model.txt. The dead time ends
-when the output is back within 0.2 V of the reference and the lower input
-is below the level where the tails leave saturation in the OTA's follower
-sweep, the criterion of the transistor bench channel_step. The model's
+recorded with their failures in doc/records/model.txt. On transistors
+(bench channel_step) the dead time ends when the output stays within
+100 mV of the reference with every tail of the OTA saturated. The model
+has no tails, so its dead time ends when the output stays within 100 mV
+of the reference and the lower input stays below the level where the tails
+leave saturation in the OTA's follower sweep. Neither covers the input
+pairs' own devices (section 5.3). The model's
 longest dead time at each corner is compared with the transistors' figure
 for the same case in the following table (doc/records/step_comparison.txt
 holds every case).

@@ -249,6 +249,12 @@ channel come from the runs recorded in doc/records/chop_tt.txt.
      - high
      - Pair B's inn half drains into the mirror diode (note 48).
      - own row highpass_crossings
+   * - M6
+     - The datasheet left the dead time undefined, kept an old criterion,
+       and was silent on the ADC's sampling and the common-mode range.
+     - low
+     - Definitions and operating conditions stated.
+     - reading of the README and datasheet
    * - C1
      - A Miller servo passes its own input noise to the channel input at
        half its value.

@@ -104,7 +104,11 @@ ss_hot and ff_hot unless a corner is named. The last column names the run:
 `signoff run signoff/stride_ota.toml`, "step run" is `signoff run
 signoff/stride_step.toml` and "schematic run" is `signoff run
 signoff/stride_schematic.toml`, all of 2026-12-26 on the committed netlists
-and layout.
+and layout. Every row is taken with the load capacitors on out and ref
+connected at all times and with no common-mode interference on the
+electrodes. The Stride biopotential channel datasheet, section 4, says how
+an ADC may sample out and ref, and that no common-mode input range is
+specified.
 
 | Row | Limit | Worst | Where | Range | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -134,10 +138,10 @@ and layout.
 | model_highpass_agreement (own row) | at most 15% | 14.1% | ss_hot | 3.6 to 14.1% | met | model against extracted OTA | stride run, model_fit |
 | leakage_offset (own row) | -10 to 10 mV | -0.51 mV | ss_hot | -0.51 to -0.05 mV | met | schematic | stride run, fb_rpr |
 | rhigh_thermal_noise (own row) | 0.9 to 1.1 | 1.00 | | 1.00 | met | schematic | stride run, ref_op |
-| step_dead_time (own row), +300 mV on inp with 0 or +300 mV on inn, ss_cold and ss_hot | at most 10 s | 2.32 s | ss_cold, 0 V on inn | 1.14 s (ss_hot) to 2.32 s | met | extracted OTA | step run, channel_step |
-| step_dead_time_tt (own row), -300 mV on inn | at most 10 s | 0.187 s | tt | | met | extracted OTA | step run, channel_step |
-| step_dead_time_ff_hot (own row), -300 mV on inp and +300 mV on inn | at most 10 s | 0.144 s | ff_hot | | met | extracted OTA | step run, channel_step |
-| power_up_time (own row) | at most 10 s | 2.87 s | ss_cold | 3.5 us (tt) to 2.87 s | met | extracted OTA | step run, channel_powerup |
+| step_dead_time (own row), +300 mV on inp with 0 or +300 mV on inn, ss_cold and ss_hot. The dead time runs from the end of the step's 1 ms edge until out stays within 100 mV of ref with every tail of the OTA saturated. It does not cover the input pairs' own devices. | at most 10 s | 2.32 s | ss_cold, 0 V on inn | 1.14 s (ss_hot) to 2.32 s | met | extracted OTA | step run, channel_step |
+| step_dead_time_tt (own row), -300 mV on inn, dead time as in step_dead_time | at most 10 s | 0.187 s | tt | | met | extracted OTA | step run, channel_step |
+| step_dead_time_ff_hot (own row), -300 mV on inp and +300 mV on inn, dead time as in step_dead_time | at most 10 s | 0.144 s | ff_hot | | met | extracted OTA | step run, channel_step |
+| power_up_time (own row), from the start of a 10 us supply ramp until out stays within 0.2 V of ref with every tail of the OTA saturated | at most 10 s | 2.87 s | ss_cold | 3.5 us (tt) to 2.87 s | met | extracted OTA | step run, channel_powerup |
 
 The drawn OTA covers 8571 um2 with zero DRC errors and an LVS match, and
 its layout passes the project's own LU.b and wide-metal spacing checks
@@ -153,6 +157,10 @@ own row highpass_crossings holds it to the specification's 2 Hz at those
 corners and at the nine other crossings of 0.9 and 1.1 V with 0 and 70 C,
 tt, ss and ff transistors each with their own passives (at most 1.637 Hz,
 at ff with bcs passives, 0.9 V and 0 C, schematic run).
+
+After a negative step on inp the gain recovers more slowly than the dead
+time, and at ss_hot it fails to come back within 1 dB until well after the
+dead time ends.
 
 CI runs the longest electrode-step cases of each corner. All nine
 cases at every corner (`make step`), the shortest bench of each block at the
@@ -171,7 +179,7 @@ on each electrode and on both, at every corner, and 10 s of ECG with a
 step dead times beside the transistor figures in
 doc/records/step_comparison.txt). Its pseudo-resistor law takes both ends
 of the device relative to ref (design failure notes, note 29), and its
-high-pass corner lies within 12.4% of the transistors' at every corner (own
+high-pass corner lies within 14.1% of the transistors' at every corner (own
 row model_highpass_agreement).
 
 Two circuit faults are planted in stride.toml, each a patch of
