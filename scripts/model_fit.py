@@ -420,9 +420,8 @@ def agreement(env, params, transistor_ceiling):
 
 
 def step_record(env, ceiling):
-    # The dead time ends when the lower input is back below the level where
-    # the OTA's tails leave saturation in its follower sweep, the criterion
-    # of the transistor step bench.
+    # The lower input below the level where the OTA's tails leave saturation
+    # in its follower sweep stands in for the transistor bench's tail margin.
     step_p = float(os.environ.get("SIGNOFF_STEP_P", "0"))
     step_n = float(os.environ.get("SIGNOFF_STEP_N", "0"))
     simulate(ROOT / "benches/model/model_step.sp", env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"],
